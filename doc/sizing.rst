@@ -1,0 +1,149 @@
+Gate sizing
+===========
+
+The AND and XOR gates carry every level of the Sbox, so their transistor
+widths set the evaluation time of the whole design. They are sized at the slow
+corner (``mos_ss``, 1.08 V, 125 C) on a six-level chain that reproduces the
+longest path of the PRIDE Sbox-4, and the narrowest sizing that evaluates the
+chain within 1.47 ns is kept. Both gates use the same widths.
+
+The figures below were made by ``tclsh benches/sizing/run.tcl`` on an
+uncommitted tree. The full output is kept in ``benches/sizing/results.txt``.
+
+The chain
+---------
+
+The Sbox computes ``y3 = x1 xor T1``, ``y2 = x0 xor T2``,
+``y1 = x3 xor T3`` and ``y0 = x2 xor T4`` with ``T1 = x3.x2``,
+``T2 = x2.x1``, ``T3 = y3.y2`` and ``T4 = y2.y1``. Its longest path is
+``x1`` to ``y0`` through six gates. Every gate in the chain is loaded by the
+gates that load it in the Sbox, and each output port is loaded by one more
+gate input of the same size. The netlist is at schematic level, without wire
+capacitance.
+
+======  =====  ==========  ==========  =====  ===========================
+Level   Gate   Late input  Side input  Value  Load
+======  =====  ==========  ==========  =====  ===========================
+1       AND    x1          x2          1      XOR y2
+2       XOR    T2          x0          1      AND T3, AND T4, port
+3       AND    y2          y3          1      XOR y1
+4       XOR    T3          x3          1      AND T4, port
+5       AND    y1          y2          1      XOR y0
+6       XOR    T4          x2          0      port
+======  =====  ==========  ==========  =====  ===========================
+
+The input vector is ``x3 x2 x1 x0 = 0110`` (so ``y3 = 1``). It makes every
+AND side input true, so each AND output follows its late input and every level
+waits for the level before it. It is also a real input of the Sbox, so the
+side input ``y2`` of ``T4`` takes the value it would take in the design.
+
+Both inputs of level 1 and every side input come from ideal sources that
+rise with CLK (50 ps ramp) and return to zero with it. ``y2`` at level 5 is the real signal from level 2.
+CLK has a 1.5 ns first precharge, then two cycles of 4 ns evaluation and 2 ns
+precharge. The second evaluation is measured, because the first one starts
+from an operating point in which the inner nodes of the pull-down network are
+undefined.
+
+Pin A drives one transistor per rail at the bottom of the pull-down network
+and pin B drives two per rail at the top, so delay and load depend on which
+pin the late input uses. The deck therefore holds two copies of the chain. In
+chain ``a`` every late input (and every port load) is on pin A, and in chain
+``b`` it is on pin B. The reported ``eval_ns`` is the slower of the two.
+
+Measurements
+------------
+
+``eval_ns`` is the time from the 50 % point of the CLK rise to the 50 % point
+of the rising ``y0`` rail. A run is accepted only if, on every level of both
+chains, the expected rail rises, the other rail stays below 10 % of VDD during
+evaluation, and both rails are below 10 % of VDD in the last 200 ps of the
+precharge. ``q_and_fc`` and ``q_xor_fc`` are the supply charge of AND ``T3``
+and XOR ``y1`` of chain ``a`` over one evaluation and precharge cycle.
+
+Candidates
+----------
+
+Every candidate starts from 0.5 um for all devices, and the table lists only
+the widths that differ. Width is the total transistor width of one gate. All
+devices use L = 0.13 um.
+
+======  =====  =====  =====  =====  =====  =====  =======  ========  ========
+Footer  DPDN   Inv.   Inv.   Cross  Cross  Width  eval_ns  q_and_fc  q_xor_fc
+               pmos   nmos   pmos   nmos   (um)   ss (ns)  (fC)      (fC)
+======  =====  =====  =====  =====  =====  =====  =======  ========  ========
+0.5     0.5    0.5    0.5    0.5    0.5    9.00   1.918    12.0      13.0
+0.5     0.75   0.5    0.5    0.5    0.5    10.50  1.877    13.9      15.4
+0.5     1.0    0.5    0.5    0.5    0.5    12.00  1.918    15.7      17.8
+0.75    0.5    0.5    0.5    0.5    0.5    9.25   1.785    11.9      13.0
+1.0     0.5    0.5    0.5    0.5    0.5    9.50   1.720    11.9      13.0
+1.5     0.5    0.5    0.5    0.5    0.5    10.00  1.657    11.9      13.0
+1.0     1.0    0.5    0.5    0.5    0.5    12.50  1.630    15.6      17.7
+1.5     0.75   0.5    0.5    0.5    0.5    11.50  1.555    13.7      15.3
+1.5     0.5    0.5    0.35   0.35   0.5    9.40   1.529    10.9      12.0
+1.5     0.5    0.75   0.35   0.35   0.5    9.90   1.481    11.7      12.8
+2.0     0.5    0.75   0.35   0.35   0.5    10.40  1.452    11.7      12.8
+1.5     0.75   0.5    0.5    0.5    0.75   12.00  1.544    14.6      16.2
+======  =====  =====  =====  =====  =====  =====  =======  ========  ========
+
+The footer is the most effective device. A wider pull-down network alone
+barely helps, because its extra gate capacitance also loads the inverter of
+the previous level. Narrowing the cross-coupled pmos and the inverter nmos
+speeds up evaluation, as both load the ``OUT`` nodes and the cross-coupled
+pmos also opposes their discharge. The inverter nmos only discharges the
+output during precharge, which has time to spare. A wider inverter pmos
+drives the three gate inputs on ``y2`` faster.
+
+Chosen sizes
+------------
+
+The narrowest candidate within 1.47 ns has these widths:
+
+===================  ======================  ======
+Role                 Devices                 W (um)
+===================  ======================  ======
+Precharge            MP_PRE1, MP_PRE2        0.5
+Cross-coupled pmos   MP_X1, MP_X2            0.35
+Cross-coupled nmos   MN_X1, MN_X2            0.5
+Equaliser            MN_EQ                   0.5
+Footer               MN_FOOT                 2.0
+Inverter pmos        MP_Q, MP_QN             0.75
+Inverter nmos        MN_Q, MN_QN             0.35
+Pull-down network    MN_A to MN_BN2 (six)    0.5
+===================  ======================  ======
+
+The total width is 10.40 um per gate. All times are in ns.
+
+=======================================  =========  =========  =======
+Run                                      Chain a    Chain b    eval_ns
+=======================================  =========  =========  =======
+ss (mos_ss, 1.08 V, 125 C)               1.452      1.427      1.452
+tt (mos_tt, 1.2 V, 25 C)                 0.876      0.867      0.876
+ss, first level driven by SABL gates     1.698      1.668      1.698
+=======================================  =========  =========  =======
+
+In the last row each input of ``T2`` comes from a SABL AND gate instead of an
+ideal source, so the chain starts one gate delay after CLK. The time is still
+measured from the CLK rise to ``y0``. This figure is only reported, because
+the 1.47 ns limit applies to the chain with ideal inputs. The highest level
+reached by any rail that must stay low was 0.034 V at ss.
+
+Running the bench
+-----------------
+
+Run the bench from the top of the repository:
+
+.. code-block:: sh
+
+   tclsh benches/sizing/run.tcl > benches/sizing/results.txt
+
+``PDK_ROOT`` must point to the folder that holds ``ihp-sg13g2``. The script
+writes one deck per run into its own folder under ``build/sizing/`` together
+with a copy of the kit's ``.spiceinit`` limited to one thread, and runs four
+ngspice processes at a time. Progress goes to standard error and the figures
+to standard output as ``name = value`` lines. The script exits with status 1
+if an ngspice run fails, a measurement is missing, a rail check fails or no
+candidate meets the limit. A full run takes about 25 seconds.
+
+The gate netlists used by the bench are in
+``benches/sizing/sabl_gates.spice``, with every width taken from a
+``w_<role>`` parameter.

@@ -1,0 +1,277 @@
+# Cell view generator
+
+package require Tcl 8.6
+
+namespace eval views {
+    variable kit ihp-sg13g2
+    variable models {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    variable roles {precharge cross equaliser footer inverter dpdn}
+    variable minimum_w 0.15
+    variable minimum_l 0.13
+    variable generator gen/views.tcl
+}
+
+# Read one description into a dict
+proc views::read_cell {path} {
+    if {![file isfile $path]} {
+        error "$path: no such circuit description"
+    }
+    set cell [dict create path $path kit "" name "" about "" ports {} inputs {} \
+        outputs {} supplies {} grounds {} functions {} devices {}]
+
+    set reader [interp create -safe]
+    foreach command {kit cell ports input output supply ground function device include} {
+        $reader alias $command views::command_$command $reader
+    }
+    set ::views::current $cell
+    set ::views::folder [file dirname $path]
+    set ::views::depth 0
+    set code [catch {$reader eval [views::read_text $path]} message]
+    interp delete $reader
+    if {$code} {
+        error "$path: $message"
+    }
+    set cell $::views::current
+    views::check $cell
+    return $cell
+}
+
+proc views::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![info complete $text]} {
+        error "unbalanced braces or quotes"
+    }
+    return $text
+}
+
+# Description commands
+proc views::command_kit {reader name} {
+    variable kit
+    if {$name ne $kit} {
+        error "kit '$name' is not supported, only '$kit'"
+    }
+    dict set ::views::current kit $name
+}
+
+proc views::command_cell {reader name {about ""}} {
+    if {![regexp {^fisbox_[a-z0-9]+_[0-9]+$} $name]} {
+        error "cell name '$name' is not of the form fisbox_FUNCTION_DRIVE"
+    }
+    dict set ::views::current name $name
+    dict set ::views::current about $about
+}
+
+proc views::command_ports {reader args} {
+    dict set ::views::current ports $args
+}
+
+proc views::command_input {reader args} {
+    dict lappend ::views::current inputs {*}$args
+}
+
+proc views::command_output {reader args} {
+    dict lappend ::views::current outputs {*}$args
+}
+
+proc views::command_supply {reader args} {
+    dict lappend ::views::current supplies {*}$args
+}
+
+proc views::command_ground {reader args} {
+    dict lappend ::views::current grounds {*}$args
+}
+
+proc views::command_function {reader pin expression} {
+    if {[dict exists $::views::current functions $pin]} {
+        error "function of $pin given twice"
+    }
+    dict set ::views::current functions $pin $expression
+}
+
+proc views::command_device {reader name role type w l nets} {
+    variable models
+    variable roles
+    variable minimum_w
+    variable minimum_l
+    if {![dict exists $models $type]} {
+        error "device $name: unknown type '$type'"
+    }
+    if {$role ni $roles} {
+        error "device $name: unknown role '$role'"
+    }
+    foreach {label value minimum} [list W $w $minimum_w L $l $minimum_l] {
+        if {![regexp {^[0-9]+(\.[0-9]+)?$} $value] || $value < $minimum} {
+            error "device $name: $label = '$value' um is not a size of at least $minimum um"
+        }
+    }
+    if {[llength $nets] != 4} {
+        error "device $name: needs four nets (drain gate source bulk), got '$nets'"
+    }
+    foreach device [dict get $::views::current devices] {
+        if {[dict get $device name] eq $name} {
+            error "device $name given twice"
+        }
+    }
+    dict lappend ::views::current devices [dict create name $name role $role type $type \
+        w $w l $l nets $nets]
+}
+
+proc views::command_include {reader file} {
+    if {[incr ::views::depth] > 4} {
+        error "include nested too deep at $file"
+    }
+    set path [file join $::views::folder $file]
+    if {![file isfile $path]} {
+        error "include $file: no such file"
+    }
+    set outer $::views::folder
+    set ::views::folder [file dirname $path]
+    if {[catch {$reader eval [views::read_text $path]} message]} {
+        error "in $file: $message"
+    }
+    set ::views::folder $outer
+    incr ::views::depth -1
+}
+
+# Consistency of one description
+proc views::check {cell} {
+    set path [dict get $cell path]
+    foreach key {kit name} {
+        if {[dict get $cell $key] eq ""} {
+            error "$path: no $key given"
+        }
+    }
+    if {[dict get $cell name] ne [file rootname [file tail $path]]} {
+        error "$path: describes [dict get $cell name], not [file rootname [file tail $path]]"
+    }
+    set ports [dict get $cell ports]
+    if {![llength $ports]} {
+        error "$path: no ports given"
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} {
+        error "$path: a port is listed twice"
+    }
+    set declared [concat [dict get $cell inputs] [dict get $cell outputs] \
+        [dict get $cell supplies] [dict get $cell grounds]]
+    foreach port $ports {
+        if {$port ni $declared} {
+            error "$path: port $port has no direction"
+        }
+    }
+    foreach port $declared {
+        if {$port ni $ports} {
+            error "$path: $port is not a port"
+        }
+        if {[llength [lsearch -all -exact $declared $port]] > 1} {
+            error "$path: port $port is given more than one direction"
+        }
+    }
+    foreach output [dict get $cell outputs] {
+        if {![dict exists $cell functions $output]} {
+            error "$path: output $output has no function"
+        }
+    }
+    dict for {pin expression} [dict get $cell functions] {
+        if {$pin ni [dict get $cell outputs]} {
+            error "$path: function given for $pin, which is not an output"
+        }
+        foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression] {
+            if {$name ni [dict get $cell inputs]} {
+                error "$path: function of $pin names $name, which is not an input"
+            }
+        }
+        if {![regexp {^[A-Za-z0-9_ ()&|!]+$} $expression]} {
+            error "$path: function of $pin has a character other than names, ( ) & | !"
+        }
+        set probe [regsub -all {[A-Za-z_][A-Za-z0-9_]*} \
+            [string map {& " && " | " || "} $expression] 0]
+        if {[catch {expr $probe}]} {
+            error "$path: function of $pin is not a well-formed expression"
+        }
+    }
+    set nets {}
+    foreach device [dict get $cell devices] {
+        lappend nets {*}[dict get $device nets]
+    }
+    foreach port $ports {
+        if {[llength [dict get $cell devices]] && $port ni $nets} {
+            error "$path: port $port reaches no device"
+        }
+    }
+    return $cell
+}
+
+proc views::header {cell comment} {
+    variable generator
+    set name [dict get $cell name]
+    set lines [list "$name: [dict get $cell about]" \
+        "Generated by $generator from [dict get $cell path]. Do not edit."]
+    return [join [lmap line $lines {string cat $comment " " $line}] \n]
+}
+
+# SPICE schematic, the kit's device names
+proc views::spice {cell} {
+    variable models
+    set lines [list [views::header $cell *]]
+    lappend lines ".subckt [dict get $cell name] [dict get $cell ports]"
+    foreach device [dict get $cell devices] {
+        set model [dict get $models [dict get $device type]]
+        lappend lines [format "X%s %s %s w=%su l=%su ng=1" [dict get $device name] \
+            [join [dict get $device nets]] $model [dict get $device w] [dict get $device l]]
+    }
+    lappend lines ".ends [dict get $cell name]"
+    return [join $lines \n]\n
+}
+
+# Functional Verilog model
+proc views::verilog {cell} {
+    set name [dict get $cell name]
+    set signals [concat [dict get $cell outputs] [dict get $cell inputs]]
+    set lines [list [views::header $cell //] "" "`timescale 1ns/10ps" "`celldefine"]
+    lappend lines "module $name ([join $signals {, }]);"
+    if {[llength [dict get $cell outputs]]} {
+        lappend lines "  output [join [dict get $cell outputs] {, }];"
+    }
+    if {[llength [dict get $cell inputs]]} {
+        lappend lines "  input [join [dict get $cell inputs] {, }];"
+    }
+    dict for {pin expression} [dict get $cell functions] {
+        lappend lines "  assign $pin = [string map {! ~} $expression];"
+    }
+    lappend lines "endmodule" "`endcelldefine"
+    return [join $lines \n]\n
+}
+
+proc views::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc views::main {arguments} {
+    set out .
+    if {[lindex $arguments 0] eq "-out"} {
+        set out [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {![llength $arguments]} {
+        error "usage: tclsh gen/views.tcl ?-out DIR? cells/CELL.tcl ..."
+    }
+    foreach path $arguments {
+        set cell [views::read_cell $path]
+        set name [dict get $cell name]
+        views::write [file join $out spice $name.spice] [views::spice $cell]
+        views::write [file join $out verilog $name.v] [views::verilog $cell]
+        puts "views: $name ([llength [dict get $cell devices]] devices)"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {views::main $argv} message]} {
+        puts stderr "views: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,21 @@
+magic
+tech ihp-sg13g2
+timestamp 1797714591
+<< checkpaint >>
+rect -1000 -1000 1000 1000
+<< nwell >>
+rect -24 175 72 417
+<< metal1 >>
+rect 0 356 48 400
+rect 0 -22 48 22
+<< labels >>
+rlabel metal1 0 356 48 400 0 VDD
+port 1 nsew power bidirectional
+rlabel metal1 0 -22 48 22 0 VSS
+port 2 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 48 378
+string LEFclass CORE SPACER
+string LEFsite CoreSite
+string LEFsymmetry X Y
+<< end >>

@@ -1,0 +1,14 @@
+# L just under the 0.13 um minimum
+kit ihp-sg13g2
+cell fisbox_l012_1 "case: L just under the 0.13 um minimum"
+ports Q A VDD VSS
+
+input A
+output Q
+supply VDD
+ground VSS
+
+function Q {!A}
+
+device MP inverter pmos 0.5 0.12 {Q A VDD VDD}
+device MN inverter nmos 0.5 0.13 {Q A VSS VSS}

@@ -1,0 +1,14 @@
+# W of NaN
+kit ihp-sg13g2
+cell fisbox_wnan_1 "case: W of NaN"
+ports Q A VDD VSS
+
+input A
+output Q
+supply VDD
+ground VSS
+
+function Q {!A}
+
+device MP inverter pmos 0.5 0.13 {Q A VDD VDD}
+device MN inverter nmos NaN 0.13 {Q A VSS VSS}
