@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797714591
+timestamp 0
 << checkpaint >>
 rect -1000 -1000 1000 1000
 << nwell >>

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797714714
+timestamp 0
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << nwell >>

@@ -69,6 +69,20 @@ proc fisbox::finish {{class CORE}} {
     property LEFsite CoreSite
     property LEFsymmetry "X Y"
     select clear
-    save [file join $root layout $name.mag]
+    set folder [file join $root layout]
+    if {[info exists ::env(FISBOX_MAG_DIR)]} {
+        set folder $::env(FISBOX_MAG_DIR)
+    }
+    set path [file join $folder $name.mag]
+    save $path
+
+    # Fix the timestamp so that the same script always writes the same file.
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -line {^timestamp [0-9]+$} $text {timestamp 0} text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
     puts "layout: $name [format %.2f $::fisbox::width] um wide"
 }

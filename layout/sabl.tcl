@@ -118,12 +118,18 @@ proc sabl::m2line {line x1 x2} {
     fisbox::rect metal2 [x [expr {$x1 - 0.10}]] $y1 [x [expr {$x2 + 0.10}]] $y2
 }
 
-# Device widths from the circuit description
-proc sabl::widths {cell} {
-    set description [views::read_cell [file join $fisbox::root cells $cell.tcl]]
+# Device widths from the circuit description, refused where the placement draws others
+proc sabl::widths_checked {cell path} {
+    set description [views::read_cell $path]
     set widths {}
     foreach device [dict get $description devices] {
         dict set widths [dict get $device name] [dict get $device w]
+    }
+    set drawn {MP_PRE1 0.5 MP_X1 0.35 MP_Q 0.75 MN_X1 0.5 MN_EQ 0.5 MN_FOOT 1.88 MN_Q 0.35 MN_A 0.5}
+    dict for {name value} $drawn {
+        if {[dict get $widths $name] != $value} {
+            error "$cell: $name is [dict get $widths $name] um in the description, the placement is drawn for $value um"
+        }
     }
     return $widths
 }
@@ -141,13 +147,7 @@ proc sabl::draw {cell tops} {
     variable n2line
     variable bridge
 
-    set w [widths $cell]
-    set expected {MP_PRE1 0.5 MP_X1 0.35 MP_Q 0.75 MN_X1 0.5 MN_EQ 0.5 MN_FOOT 1.88 MN_Q 0.35 MN_A 0.5}
-    dict for {name value} $expected {
-        if {[dict get $w $name] != $value} {
-            error "$cell: $name is [dict get $w $name] um in the description, the placement is drawn for $value um"
-        }
-    }
+    set w [widths_checked $cell [file join $fisbox::root cells $cell.tcl]]
 
     fisbox::begin $cell [expr {$sites * $fisbox::site}]
     fisbox::frame

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib.tcl]
 
 set root $fisbox::root
 set cells [split $::env(CELLS)]
-file mkdir [file join $root build gds] [file join $root lef]
+file mkdir [file join $root build gds] [file join $root build lef]
 addpath [file join $root layout]
 gds compress 0
 
@@ -11,11 +11,11 @@ foreach name $cells {
     load $name -silent
     select top cell
 
-    # GDS for signoff and streamout
+    # GDS for streamout
     gds write [file join $root build gds $name.gds]
 
-    # abstract with pins and obstructions on Metal1
-    set path [file join $root lef $name.lef]
+    # abstract with pins and obstructions
+    set path [file join $root build lef $name.lef]
     lef write $path
     set channel [open $path r]
     set text [read $channel]

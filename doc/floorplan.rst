@@ -1,0 +1,98 @@
+Macro floorplan budget
+======================
+
+The macro ``fisbox_sbox4`` is built from four slices, one for each output bit.
+A slice is one CoreSite row: the AND, a tap and the XOR, abutted, and in one
+slice also the clock driver. This page budgets the macro from the drawn gates,
+before the macro itself is drawn. The macro is not drawn yet, so every figure
+below is a budget and not a measurement.
+
+Cell widths
+-----------
+
+The widths come from the committed LEF views (``lef/*.lef``), which
+``make build`` writes from the layouts. All cells are 3.78 um high.
+
+==================  ===========  =====  ==============================
+Cell                Width (um)   Sites  Source
+==================  ===========  =====  ==============================
+``fisbox_and2_1``   12.00        25     drawn
+``fisbox_xor2_1``   12.00        25     drawn, same placement
+``fisbox_tap_1``    0.96         2      drawn
+``fisbox_fill_1``   0.48         1      drawn
+``fisbox_clkbuf_4`` 3.84 (est.)  8      not drawn; two inverters sized
+                                        for the CLK load of eight gates
+==================  ===========  =====  ==============================
+
+A slice is ``AND, tap, XOR``, 24.96 um wide. The slice that holds the clock
+driver is 28.80 um wide, and the other three are filled to the same width with
+``fisbox_fill_1`` so that the slices are pitch-matched.
+
+The tap sits between the AND and the XOR of every slice. The farthest NMOS
+active of a gate is 0.21 um from its outer edge, so it lies 11.8 um from the
+tap. The clock driver at the end of its slice lies at most about 16 um from
+the tap. Both are within the 20 um of the SG13G2 layout rules, rules LU.a and
+LU.b.
+
+Form of the floorplan
+---------------------
+
+The architecture leaves two forms open: abutted slices that share rails, with
+every rail pair on Metal2 over the cells, or slices separated by Metal1
+routing channels that do not share rails.
+
+The gates carry Metal2 of their own. ``N1`` and ``N2`` run on two short
+Metal2 lines from the sense amplifier to the tops of the pull-down network,
+within x = 1.28 to 6.49 um and y = 0.70 to 1.83 um of each gate (the OBS of
+the LEF view). A Metal2 pair running along a slice would have to pass over
+these lines in every gate, and a pair crossing a slice on Metal2 needs the
+same layer to turn. Over the gates, Metal2 is free only in the right part of
+each gate (x above 6.7 um) and above y = 2.04 um, where the pins also need
+their Via1.
+
+The macro therefore uses **Metal1 channels between the slices**. Each slice
+keeps its own VDD and VSS rails, the pairs run horizontally on Metal1 in the
+channels and vertically on Metal2 over the channel ends and the free parts of
+the gates, and the rails of the slices shield the outer tracks of each
+channel. Metal3 and above stay free.
+
+Channel budget
+--------------
+
+The slices are stacked in the order ``y3, y2, y1, y0`` from the top. A pair in
+a channel takes two Metal1 tracks and a VSS wire or a free track beside it,
+because a pair never runs beside another pair's single rail. With the Metal1
+pitch of 0.34 um that is 1.02 um a pair.
+
+=========================  =====================================  =====  ===========
+Channel                    Pairs                                  Pairs  Height (um)
+=========================  =====================================  =====  ===========
+``y3`` to ``y2``           X0, X1, X2, X3 to both slices, Y3      5      5.5
+``y2`` to ``y1``           X3, Y3 to T3, Y2                       3      3.5
+``y1`` to ``y0``           X2, Y2 to T4, Y1, Y0                   4      4.5
+=========================  =====================================  =====  ===========
+
+Each channel also keeps 0.22 um (rule M1.e) from the 0.44 um rails of the
+slices on both sides, which is included in the heights above. The inputs
+enter on Metal2 along the left edge and the outputs leave along the right
+edge, each as four pairs of three Metal2 tracks at the 0.42 um pitch of the
+platform, about 5 um a side.
+
+Area
+----
+
+=========================  ============================  ===========
+Part                       Size                          Area (um2)
+=========================  ============================  ===========
+Four slices                28.80 x 3.78 each             435
+Three channels             28.80 x 13.5                  389
+Input and output columns   2 x 5.0 x 28.6                286
+Macro                      38.8 x 28.6                   about 1110
+=========================  ============================  ===========
+
+The budget is about 1110 um2, twice the 500 um2 of the first plan. The gates
+are 12 um wide because the cell keeps a mirror-symmetric pull-up at its centre
+and draws the 1.88 um footer in two fingers (see the sizing page), and the
+channels cost as much as the slices. The area goal of the macro is set from
+this budget once the macro is drawn and measured; until then it is the open
+item ``goal:sbox4_area`` of ``signoff/pending``.

@@ -1,0 +1,120 @@
+fisbox user guide
+=================
+
+fisbox is a dual-rail cell library in sense-amplifier based logic (SABL) for
+IHP SG13G2, with sg13_lv devices at 1.2 V, and a hand-tiled PRIDE Sbox-4 macro
+built from it. An SABL gate draws the same supply charge in every evaluation,
+whatever its data, because exactly one rail of every pair rises and every
+internal node of its pull-down network is discharged in every cycle.
+
+.. toctree::
+   :maxdepth: 1
+
+   sizing
+   floorplan
+   design_review
+
+How the gates work
+------------------
+
+Each gate has a clocked sense amplifier on top of a differential pull-down
+network (DPDN) of six transistors, 18 transistors in all. While CLK is low,
+the sense-amplifier nodes ``OUT`` and ``OUT_N`` are precharged high and both
+outputs are low. When CLK rises and both input pairs have arrived, one DPDN
+path discharges ``N1`` or ``N2``, the sense amplifier resolves, and exactly one
+of ``Q`` and ``Q_N`` rises. The always-on equaliser between ``N1`` and ``N2``
+discharges both sides in every cycle.
+
+Inputs and outputs are dual-rail and return to zero. While CLK is low both
+rails of every pair must be low. While CLK is high each pair stays low until
+its data arrives, then exactly one rail rises and stays high until CLK falls.
+Gates cascade like domino logic on one clock.
+
+A gate fires only when every input pair has arrived, and its function says so.
+You should read ``Q_N`` of the AND as "A is false and B has arrived, or B is
+false and A has arrived".
+
+Cells
+-----
+
+=================  =============================  ===================================  =====  =====
+Cell               Q while CLK is high            Q_N while CLK is high                Width  Tr.
+=================  =============================  ===================================  =====  =====
+``fisbox_and2_1``  ``A.B``                        ``A_N.(B + B_N) + B_N.(A + A_N)``    12.00  18
+``fisbox_xor2_1``  ``A.B_N + A_N.B``              ``A.B + A_N.B_N``                    12.00  18
+``fisbox_tap_1``   NWell tie to VDD, substrate tie to VSS                              0.96   0
+``fisbox_fill_1``  rails and NWell only                                                0.48   0
+=================  =============================  ===================================  =====  =====
+
+Widths are in um; every cell is 3.78 um high on the kit's CoreSite. The gates
+are tapless: place ``fisbox_tap_1`` so that no active area is more than 20 um
+from it (SG13G2 layout rules, rules LU.a and LU.b). The clock driver
+``fisbox_clkbuf_4``, the macro ``fisbox_sbox4`` and the release 2 cells are
+not built yet.
+
+Pins use the kit's names. The Liberty and Verilog functions are written in the
+physical pins and include the clock, for example ``Q = CLK & A & B``.
+
+==========================  =========  ===========================================
+Pin                         Direction  Use
+==========================  =========  ===========================================
+``A``, ``A_N``              input      first pair, at the bottom of the DPDN
+``B``, ``B_N``              input      second pair, two transistors per rail
+``CLK``                     input      precharge while low, evaluate while high
+``Q``, ``Q_N``              output     dual-rail result, both low in precharge
+``VDD``, ``VSS``            supply     rails on Metal1 at the top and bottom edge
+==========================  =========  ===========================================
+
+Layout
+------
+
+The layouts are placed by Magic Tcl scripts in ``layout/``: ``sabl.tcl`` holds
+the placement that the AND and the XOR share, and each cell's script names
+the nets of the three DPDN top drains, which is the only difference between
+the two gates. The device widths come from the circuit descriptions in
+``cells/``, and the script refuses a description whose widths it does not
+draw.
+
+- VDD and VSS are 0.44 um Metal1 rails centred on the cell's top and bottom
+  edges, as in the kit's cells. NWell runs from y = 1.75 to 4.17 um and
+  0.24 um past each side.
+- The PMOS pull-up (precharge, cross-coupled pair and output inverters) is
+  mirror-symmetric about the cell's centre line, and so are the cross-coupled
+  NMOS, ``OUT`` and ``OUT_N``, ``Q`` and ``Q_N``.
+- Every NMOS gate keeps 0.30 um (rule pSD.j) from the ties under the VSS rail
+  of a neighbouring row, which limits an NMOS finger to 0.94 um. The 1.88 um
+  footer is drawn as two fingers.
+- ``N1`` and ``N2`` run on two short Metal2 lines from the sense amplifier to
+  the tops of the DPDN; the LEF view lists them as Metal2 obstructions.
+- Every signal pin holds a Metal1 bar at least 0.71 um long and 0.21 um high,
+  so a Via1 on a Metal2 track of the ORFS platform (0.42 um pitch) lands
+  inside it wherever the cell is placed on the site grid.
+
+Views
+-----
+
+==============  ============  ======================================================
+View            Folder        Made by
+==============  ============  ======================================================
+description     ``cells/``    written by hand
+layout          ``layout/``   ``layout/CELL.tcl`` in Magic, committed as ``.mag``
+schematic       ``spice/``    ``gen/views.tcl`` from ``cells/``, never from layout
+Verilog         ``verilog/``  ``gen/views.tcl`` from ``cells/``
+LEF             ``lef/``      ``layout/views.tcl`` (Magic ``lef write``)
+GDS             ``build/``    ``layout/views.tcl``, never committed
+==============  ============  ======================================================
+
+``make`` places the layouts, builds every view into ``build/``, refreshes the
+committed ``spice/``, ``verilog/`` and ``lef/`` and runs the sizing bench.
+``make test`` builds into ``build/`` only, runs the unit tests and then
+``signoff run signoff/fisbox.toml``, whose ``rebuilt`` check compares the
+committed views with the ones just built.
+
+Sign-off
+--------
+
+Only a run whose last line is ``SIGNOFF PASS`` is signed off. Today the run
+ends in ``SIGNOFF OPEN``: ``drc``, ``lvs``, ``pex``, ``lef``, ``original``,
+``abutment``, ``logic``, ``rebuilt`` and ``lock`` pass for the four cells, and
+every other check is an open item of ``signoff/pending``, which lists
+everything of the specification that is not built or not met yet.

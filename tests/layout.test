@@ -1,0 +1,68 @@
+# Layout script tests
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose bps
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set scratch [file join build tests layout]
+file delete -force $scratch
+file mkdir $scratch
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Run one placement script into the scratch folder
+proc place {script} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set ::env(FISBOX_MAG_DIR) [file normalize $::scratch]
+    try {
+        exec magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1
+    } finally {
+        unset ::env(FISBOX_MAG_DIR)
+    }
+}
+
+set cells {fisbox_and2_1 fisbox_xor2_1 fisbox_tap_1 fisbox_fill_1}
+
+# Compare every committed layout with a fresh placement
+foreach cell $cells {
+    test layout-1.$cell "layout/$cell.mag is what layout/$cell.tcl places" -body {
+        set output [place layout/$cell.tcl]
+        if {![regexp "layout: $cell " $output]} {
+            error "placement did not finish: $output"
+        }
+        expr {[slurp [file join $scratch $cell.mag]] eq [slurp layout/$cell.mag]}
+    } -result 1
+}
+
+# Refuse a description whose sizes the placement does not draw
+test layout-2.1 {a gate with a size the placement does not draw is refused} -setup {
+    file mkdir [file join $scratch cells]
+    set text [string map {"set w_foot  1.88" "set w_foot  2.0"} [slurp cells/sabl_common.tcl]]
+    set channel [open [file join $scratch cells sabl_common.tcl] w]
+    puts -nonewline $channel $text
+    close $channel
+    file copy -force cells/fisbox_and2_1.tcl [file join $scratch cells]
+} -body {
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set probe [file join $scratch probe.tcl]
+    set channel [open $probe w]
+    puts $channel "source [file join $root layout sabl.tcl]"
+    puts $channel "if {\[catch {sabl::widths_checked fisbox_and2_1 [file join $scratch cells fisbox_and2_1.tcl]} message\]} {puts \"refused: \$message\"}"
+    puts $channel "quit -noprompt"
+    close $channel
+    exec magic -dnull -noconsole -rcfile $rc $probe </dev/null 2>@1
+} -match glob -result "*refused: *MN_FOOT is 2.0 um in the description*"
+
+cleanupTests

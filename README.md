@@ -1,0 +1,20 @@
+# fisbox
+
+fisbox is a dual-rail cell library in sense-amplifier based logic (SABL) for IHP SG13G2, and a hand-tiled PRIDE Sbox-4 macro built from it. Every gate draws the same supply charge in every evaluation, whatever its data, so the S-box resists power analysis. The user guide is in `doc/` (start with `doc/index.rst`).
+
+## Set-up
+
+Run these two commands from the repository root on a machine with the IHP SG13G2 kit under `PDK_ROOT`:
+
+```
+make
+make test
+```
+
+`make` is the main job: it places the layouts from their scripts, generates the schematic, Verilog, GDS and LEF views of every cell, and runs the sizing bench. `make test` runs the project's unit tests and then the sign-off, `signoff run signoff/fisbox.toml`.
+
+## Tools
+
+The project needs Magic, ngspice, KLayout, Netgen, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing; `signoff` and the kit must already be present.
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is an open item of `signoff/pending`, which lists everything of the specification that is not built or not met yet.
