@@ -89,6 +89,9 @@ draw.
 - Every signal pin holds a Metal1 bar at least 0.71 um long and 0.21 um high,
   so a Via1 on a Metal2 track of the ORFS platform (0.42 um pitch) lands
   inside it wherever the cell is placed on the site grid.
+  ``tclsh layout/pinspots.tcl lef/*.lef`` checks this on the LEF views, and
+  ``make test`` runs it. The routed block, not built yet, is what proves that
+  every pin can be reached.
 
 Views
 -----

@@ -1,0 +1,15 @@
+VERSION 5.7 ;
+MACRO probe_split_bar
+  CLASS CORE ;
+  SIZE 2.000 BY 3.780 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.100 1.000 0.450 1.210 ;
+        RECT 0.450 1.000 0.810 1.210 ;
+    END
+  END A
+END probe_split_bar
+END LIBRARY

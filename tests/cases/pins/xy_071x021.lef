@@ -1,0 +1,14 @@
+VERSION 5.7 ;
+MACRO probe_xy_071x021
+  CLASS CORE ;
+  SIZE 2.000 BY 3.780 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.100 1.000 0.810 1.210 ;
+    END
+  END A
+END probe_xy_071x021
+END LIBRARY
