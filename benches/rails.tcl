@@ -1,0 +1,250 @@
+#!/usr/bin/env tclsh
+# Dual-rail capacitance balance
+
+package require Tcl 8.6
+
+namespace eval rails {}
+
+proc rails::progress {text} {
+    puts stderr "rails: $text"
+    flush stderr
+}
+
+# Convert a SPICE capacitance to fF, or raise an error
+proc rails::femtofarads {text} {
+    set scales {t 1e27 g 1e24 meg 1e21 k 1e18 m 1e12 u 1e9 n 1e6 p 1e3 f 1.0}
+    set number {([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?}
+
+    # Allow a unit F after the scale only, because SPICE reads a lone F as femto
+    if {![regexp -nocase "^(${number})(meg|\[tgkmunpf\])?f?\$" $text -> mantissa - - scale]} {
+        error "bad capacitance \"$text\""
+    }
+    if {$scale eq ""} {
+        set factor 1e15
+    } else {
+        set factor [dict get $scales [string tolower $scale]]
+    }
+    return [expr {double($mantissa) * $factor}]
+}
+
+# Join continuation lines and drop comments, keeping the first line number
+proc rails::cards {text} {
+    set cards {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        regsub {\s[$;].*$} $line {} line
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $cards]} {
+                error "line $number: continuation with nothing to continue"
+            }
+            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend cards [list $number $line]
+    }
+    return $cards
+}
+
+# Record the nets a card touches, keeping the first spelling of each
+proc rails::note {nets} {
+    variable spelling
+    foreach net $nets {
+        set key [string tolower $net]
+        if {![dict exists $spelling $key]} {
+            dict set spelling $key $net
+        }
+    }
+}
+
+# Read a flat netlist into a table of capacitance per net pair
+proc rails::read_netlist {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read netlist \"$path\""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Key every net by its lower-case name because SPICE ignores case
+    variable spelling {}
+    set coupling {}
+    set count 0
+    set subcircuits 0
+    foreach card [cards $text] {
+        lassign $card number line
+        set fields [regexp -all -inline {\S+} $line]
+        set kind [string tolower [string index [lindex $fields 0] 0]]
+
+        if {[string equal -nocase [lindex $fields 0] .subckt]} {
+            incr subcircuits
+            if {$subcircuits > 1} {
+                error "line $number: more than one subcircuit in \"$path\", expected a flat netlist"
+            }
+            note [lsearch -all -inline -not [lrange $fields 2 end] *=*]
+            continue
+        }
+        if {[string tolower [lindex $fields 0]] in {.include .inc .lib}} {
+            error "line $number: [lindex $fields 0] is not followed, expected a flat netlist"
+        }
+        if {$kind eq "."} {
+            continue
+        }
+
+        # Note the nets of other devices, which end with a model or value
+        if {$kind ne "c"} {
+            note [lrange [lsearch -all -inline -not $fields *=*] 1 end-1]
+            continue
+        }
+
+        if {[llength $fields] != 4} {
+            error "line $number: cannot parse capacitor \"$line\", expected NAME NET NET VALUE"
+        }
+        lassign $fields name first second value
+        if {[catch {femtofarads $value} farads]} {
+            error "line $number: $farads in capacitor [lindex $fields 0]"
+        }
+        set a [string tolower $first]
+        set b [string tolower $second]
+        if {$a eq $b} {
+            error "line $number: capacitor $name connects net $first to itself"
+        }
+        note [list $first $second]
+
+        # Sum parallel capacitors, whichever way round they are written
+        foreach {from to} [list $a $b $b $a] {
+            set sum [expr {[dict exists $coupling $from $to] ? [dict get $coupling $from $to] : 0.0}]
+            dict set coupling $from $to [expr {$sum + $farads}]
+        }
+        incr count
+    }
+    progress "read $count capacitors on [dict size $coupling] nets from $path"
+    return [dict create coupling $coupling spelling $spelling]
+}
+
+# Split P/N into its two rails
+proc rails::parse_pair {text} {
+    set rails [split $text /]
+    if {[llength $rails] != 2 || [lindex $rails 0] eq "" || [lindex $rails 1] eq ""} {
+        error "bad pair \"$text\", expected P/N such as Q/Q_N"
+    }
+    if {[string equal -nocase {*}$rails]} {
+        error "bad pair \"$text\", the two rails are the same net"
+    }
+    return $rails
+}
+
+# Compare the two rails of one pair
+# Differences are absolute, so the heavier rail may be either one
+proc rails::balance {netlist pair} {
+    lassign [parse_pair $pair] positive negative
+    set coupling [dict get $netlist coupling]
+    foreach rail [list $positive $negative] {
+        set key [string tolower $rail]
+        if {![dict exists $netlist spelling $key]} {
+            error "rail $rail of pair $pair is not in the netlist"
+        }
+        if {![dict exists $coupling $key]} {
+            error "rail $rail of pair $pair has no capacitors in the netlist"
+        }
+    }
+    set p_row [dict get $coupling [string tolower $positive]]
+    set n_row [dict get $coupling [string tolower $negative]]
+
+    set total_p [tcl::mathop::+ 0.0 {*}[dict values $p_row]]
+    set total_n [tcl::mathop::+ 0.0 {*}[dict values $n_row]]
+
+    # Take the other nets in name order so ties resolve the same way every run
+    set others [lsort -unique [concat [dict keys $p_row] [dict keys $n_row]]]
+    set others [lsearch -all -inline -not -exact $others [string tolower $positive]]
+    set others [lsearch -all -inline -not -exact $others [string tolower $negative]]
+    set worst_delta 0.0
+    set worst_net none
+    set first 1
+    foreach net $others {
+        set to_p [expr {[dict exists $p_row $net] ? [dict get $p_row $net] : 0.0}]
+        set to_n [expr {[dict exists $n_row $net] ? [dict get $n_row $net] : 0.0}]
+        set delta [expr {abs($to_p - $to_n)}]
+        if {$first || $delta > $worst_delta} {
+            set worst_delta $delta
+            set worst_net [dict get $netlist spelling $net]
+            set first 0
+        }
+    }
+
+    return [dict create total_p $total_p total_n $total_n \
+        delta [expr {abs($total_p - $total_n)}] \
+        coupling_delta $worst_delta coupling_net $worst_net]
+}
+
+proc rails::figure {value} {
+    return [format %.4f $value]
+}
+
+proc rails::main {arguments} {
+    if {![llength $arguments]} {
+        error "usage: tclsh benches/rails.tcl NETLIST PAIR..."
+    }
+    set pairs [lassign $arguments path]
+    if {![llength $pairs]} {
+        error "no pair given, expected at least one P/N such as Q/Q_N"
+    }
+
+    # Check every pair argument before reading anything
+    set seen {}
+    foreach pair $pairs {
+        foreach rail [parse_pair $pair] {
+            set key [string tolower $rail]
+            if {[dict exists $seen $key]} {
+                error "rail $rail of pair $pair is given twice"
+            }
+            dict set seen $key 1
+        }
+    }
+
+    progress "reading $path"
+    set netlist [read_netlist $path]
+
+    # Compare every pair before printing, so a missing rail leaves no partial report
+    set results {}
+    foreach pair $pairs {
+        progress "comparing $pair"
+        dict set results $pair [balance $netlist $pair]
+    }
+
+    # Report each pair, then the worst over all pairs
+    set max_delta -1.0
+    set max_coupling -1.0
+    dict for {pair result} $results {
+        dict with result {
+            puts "$pair.total_p_ff = [figure $total_p]"
+            puts "$pair.total_n_ff = [figure $total_n]"
+            puts "$pair.delta_ff = [figure $delta]"
+            puts "$pair.coupling_delta_ff = [figure $coupling_delta]"
+            puts "$pair.coupling_net = $coupling_net"
+        }
+        if {[dict get $result delta] > $max_delta} {
+            set max_delta [dict get $result delta]
+            set worst_pair $pair
+        }
+        if {[dict get $result coupling_delta] > $max_coupling} {
+            set max_coupling [dict get $result coupling_delta]
+            set worst_net [dict get $result coupling_net]
+        }
+    }
+    puts "max_delta_ff = [figure $max_delta]"
+    puts "max_coupling_delta_ff = [figure $max_coupling]"
+    puts "worst_pair = $worst_pair"
+    puts "worst_net = $worst_net"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {rails::main $argv} message]} {
+        puts stderr "rails: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,7 @@
+* rail N is 0.3 fF heavier to X, rail P 0.1 fF heavier to Y
+.subckt sign_negative P N X Y
+C1 P X 0.1f
+C2 N X 0.4f
+C3 P Y 0.2f
+C4 N Y 0.1f
+.ends sign_negative
