@@ -162,37 +162,33 @@ rect 1364 610 1396 642
 rect 1478 610 1510 642
 rect 1580 610 1612 642
 << poly >>
-rect 399 651 459 665
-rect 399 619 413 651
-rect 445 619 459 651
-rect 399 605 459 619
-rect 603 651 663 665
 rect 842 660 868 696
 rect 950 660 976 696
 rect 1058 660 1084 696
 rect 1316 660 1342 696
 rect 1424 660 1450 696
 rect 1532 660 1558 696
-rect 603 619 617 651
-rect 649 619 663 651
-rect 603 605 663 619
 rect 297 495 357 509
 rect 297 463 311 495
 rect 343 463 357 495
 rect 297 449 357 463
+rect 501 495 561 509
+rect 501 463 515 495
+rect 547 463 561 495
+rect 501 449 561 463
+rect 603 495 663 509
+rect 603 463 617 495
+rect 649 463 663 495
+rect 603 449 663 463
 rect 110 412 186 426
 rect 110 380 140 412
 rect 172 380 186 412
 rect 110 366 186 380
 rect 110 284 136 366
 rect 314 284 340 449
-rect 416 284 442 605
-rect 501 495 561 509
-rect 501 463 515 495
-rect 547 463 561 495
-rect 501 449 561 463
+rect 416 284 442 320
 rect 518 284 544 449
-rect 620 284 646 605
+rect 620 284 646 449
 rect 842 426 868 510
 rect 825 412 885 426
 rect 825 380 839 412
@@ -200,9 +196,10 @@ rect 871 380 885 412
 rect 825 366 885 380
 rect 110 178 136 214
 rect 314 148 340 184
-rect 416 148 442 184
+rect 416 70 442 184
 rect 518 148 544 184
-rect 620 148 646 184
+rect 620 70 646 184
+rect 416 44 646 70
 rect 950 70 976 560
 rect 1058 358 1084 590
 rect 1170 530 1230 544
@@ -225,32 +222,32 @@ rect 1058 148 1084 184
 rect 1187 148 1213 184
 rect 1316 148 1342 184
 rect 1424 70 1450 560
-rect 1839 651 1899 665
-rect 1839 619 1853 651
-rect 1885 619 1899 651
-rect 1839 605 1899 619
 rect 1532 426 1558 510
+rect 1737 495 1797 509
+rect 1737 463 1751 495
+rect 1783 463 1797 495
+rect 1737 449 1797 463
+rect 1839 495 1899 509
+rect 1839 463 1853 495
+rect 1885 463 1899 495
+rect 1839 449 1899 463
+rect 2043 495 2103 509
+rect 2043 463 2057 495
+rect 2089 463 2103 495
+rect 2043 449 2103 463
 rect 1515 412 1575 426
 rect 1515 380 1529 412
 rect 1561 380 1575 412
 rect 1515 366 1575 380
-rect 1737 417 1797 431
-rect 1737 385 1751 417
-rect 1783 385 1797 417
-rect 1737 371 1797 385
-rect 1754 284 1780 371
-rect 1856 284 1882 605
-rect 2214 490 2290 504
-rect 2214 458 2228 490
-rect 2260 458 2290 490
-rect 2214 444 2290 458
-rect 2043 417 2103 431
-rect 2043 385 2057 417
-rect 2089 385 2103 417
-rect 2043 371 2103 385
-rect 2060 284 2086 371
+rect 1754 284 1780 449
+rect 1856 284 1882 449
+rect 2060 284 2086 449
+rect 2214 412 2290 426
+rect 2214 380 2228 412
+rect 2260 380 2290 412
+rect 2214 366 2290 380
 rect 2162 284 2188 320
-rect 2264 284 2290 444
+rect 2264 284 2290 366
 rect 1754 148 1780 184
 rect 1856 148 1882 184
 rect 2264 178 2290 214
@@ -258,39 +255,39 @@ rect 2060 70 2086 96
 rect 2162 70 2188 96
 rect 950 44 2188 70
 << polycont >>
-rect 413 619 445 651
-rect 617 619 649 651
 rect 311 463 343 495
-rect 140 380 172 412
 rect 515 463 547 495
+rect 617 463 649 495
+rect 140 380 172 412
 rect 839 380 871 412
 rect 1184 498 1216 530
 rect 1104 312 1136 344
 rect 1264 380 1296 412
-rect 1853 619 1885 651
+rect 1751 463 1783 495
+rect 1853 463 1885 495
+rect 2057 463 2089 495
 rect 1529 380 1561 412
-rect 1751 385 1783 417
-rect 2228 458 2260 490
-rect 2057 385 2089 417
+rect 2228 380 2260 412
 << metal1 >>
 rect 0 712 2400 800
-rect 402 651 660 656
-rect 402 619 413 651
-rect 445 619 617 651
-rect 649 619 660 651
-rect 402 614 660 619
-rect 788 642 820 652
-rect 788 578 820 610
+rect 56 642 830 656
+rect 56 614 788 642
+rect 56 270 88 614
+rect 778 610 788 614
+rect 820 610 830 642
+rect 778 600 830 610
 rect 890 642 922 712
 rect 890 600 922 610
 rect 1004 642 1036 652
-rect 56 536 820 578
-rect 56 270 88 536
 rect 300 495 558 500
 rect 300 463 311 495
 rect 343 463 515 495
 rect 547 463 558 495
 rect 300 458 558 463
+rect 594 495 736 500
+rect 594 463 617 495
+rect 649 463 736 495
+rect 594 458 736 463
 rect 1004 412 1036 610
 rect 1184 642 1216 712
 rect 1184 530 1216 610
@@ -301,31 +298,30 @@ rect 1184 488 1216 498
 rect 1364 412 1396 610
 rect 1478 642 1510 712
 rect 1478 600 1510 610
-rect 1580 642 1612 652
-rect 1800 651 1950 656
-rect 1800 619 1853 651
-rect 1885 619 1950 651
-rect 1800 614 1950 619
-rect 1580 578 1612 610
-rect 1580 536 2344 578
-rect 1600 490 1632 500
-rect 1600 458 2228 490
-rect 2260 458 2270 490
-rect 1600 412 1632 458
+rect 1570 642 2344 656
+rect 1570 610 1580 642
+rect 1612 614 2344 642
+rect 1612 610 1622 614
+rect 1570 600 1622 610
+rect 1612 495 1793 500
+rect 1612 463 1751 495
+rect 1783 463 1793 495
+rect 1612 458 1793 463
+rect 1829 495 1972 500
+rect 1829 463 1853 495
+rect 1885 463 1972 495
+rect 1829 458 1972 463
+rect 2040 495 2190 500
+rect 2040 463 2057 495
+rect 2089 463 2190 495
+rect 2040 458 2190 463
 rect 130 380 140 412
 rect 172 380 839 412
 rect 871 380 1264 412
 rect 1296 380 1306 412
 rect 1364 380 1529 412
-rect 1561 380 1632 412
-rect 1686 417 1828 422
-rect 1686 385 1751 417
-rect 1783 385 1828 417
-rect 1686 380 1828 385
-rect 2040 417 2190 422
-rect 2040 385 2057 417
-rect 2089 385 2190 417
-rect 2040 380 2190 385
+rect 1561 380 2228 412
+rect 2260 380 2270 412
 rect 56 228 88 238
 rect 158 270 190 280
 rect 158 44 190 238
@@ -377,7 +373,7 @@ rect 2006 44 2038 238
 rect 2108 228 2140 238
 rect 2210 270 2242 280
 rect 2210 44 2242 238
-rect 2312 270 2344 536
+rect 2312 270 2344 614
 rect 2312 228 2344 238
 rect 0 -44 2400 44
 << via1 >>
@@ -420,19 +416,19 @@ rect 1258 275 1298 326
 rect 1258 226 1298 235
 rect 460 140 1142 180
 << labels >>
-rlabel metal1 56 536 820 578 0 Q
+rlabel metal1 56 614 830 656 0 Q
 port 1 nsew signal output
-rlabel metal1 1580 536 2344 578 0 Q_N
+rlabel metal1 1570 614 2344 656 0 Q_N
 port 2 nsew signal output
-rlabel metal1 1800 614 1950 656 0 A
+rlabel metal1 1829 458 1972 500 0 A
 port 3 nsew signal input
-rlabel metal1 1686 380 1828 422 0 A_N
+rlabel metal1 1612 458 1793 500 0 A_N
 port 4 nsew signal input
 rlabel metal1 300 458 558 500 0 B
 port 5 nsew signal input
-rlabel metal1 402 614 660 656 0 B_N
+rlabel metal1 594 458 736 500 0 B_N
 port 6 nsew signal input
-rlabel metal1 2040 380 2190 422 0 CLK
+rlabel metal1 2040 458 2190 500 0 CLK
 port 7 nsew signal input
 rlabel metal1 0 712 2400 800 0 VDD
 port 8 nsew power bidirectional

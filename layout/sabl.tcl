@@ -211,11 +211,9 @@ proc sabl::draw {cell tops} {
     # OUT line on level B from X2 to the inverters on the left
     m1 -5.35 $yb1 0.53 [expr {$yb1 + 0.16}]
 
-    # OUT_N line: level B out of the wall, level C to the right inverter
+    # OUT_N line on level B from its wall to the inverters on the right
     lassign [level C] yc1 yc2
-    m1 0.82 $yb1 2.16 [expr {$yb1 + 0.16}]
-    m1 2.00 $yb1 2.16 $yc2
-    m1 2.00 $yc1 5.35 [expr {$yc1 + 0.16}]
+    m1 0.82 $yb1 5.35 [expr {$yb1 + 0.16}]
 
     # inverter PMOS gates, contacts on the OUT and OUT_N lines
     pcont -1.725 $yb1
@@ -301,53 +299,55 @@ proc sabl::draw {cell tops} {
         m2line $line [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 
-    # Q and Q_N from the PMOS drains down to level D and out to the inverters
+    # Q and Q_N on level E beside the VDD rail, away from OUT and OUT_N
     lassign [level D] yd1 yd2
-    strap -1.98 $yd1 [expr {[lindex $pcont 1] + 0.05}]
-    strap 1.98 $yd1 [expr {[lindex $pcont 1] + 0.05}]
-    m1 -5.72 $yd1 -1.90 $yd2
-    m1 1.90 $yd1 5.72 $yd2
-    strap -5.64 [expr {[lindex $t2 0] - 0.05}] $yd2
-    strap 5.64 [expr {[lindex $t2 0] - 0.05}] $yd2
+    lassign [level E] ye1 ye2
+    foreach rel {-1.98 1.98} {
+        xpad $rel [expr {[lindex $pcont 0] - 0.05}] [expr {[lindex $pcont 1] + 0.05}]
+    }
+    m1 -5.72 $ye1 -1.85 $ye2
+    m1 1.85 $ye1 5.72 $ye2
+    strap -5.64 [expr {[lindex $t2 0] - 0.05}] $ye2
+    strap 5.64 [expr {[lindex $t2 0] - 0.05}] $ye2
 
     # inverter NMOS gates on the OUT and OUT_N lines
     gate -5.385 $ntop [expr {$yb1 + 0.23}]
     pcont -5.22 $yb1
-    gate 5.385 $ntop [expr {$yc1 + 0.23}]
-    pcont 5.22 $yc1
+    gate 5.385 $ntop [expr {$yb1 + 0.23}]
+    pcont 5.22 $yb1
 
-    # B on level C over g1 and g3, B_N on level E over g2 and g4
-    lassign [level E] ye1 ye2
+    # B on level C over g1 and g3; B_N joined under the DPDN, its bar beside
+    # the B bar, so that level D stays empty under Q
     foreach rel {-4.365 -3.345} {
         gate $rel $ntop [expr {$yc1 + 0.23}]
         pcont $rel [expr {$yc1 + 0.025}]
     }
     m1 -4.50 $yc1 -3.21 $yc2
     foreach rel {-3.855 -2.835} {
-        gate $rel $ntop [expr {$ye1 + 0.23}]
-        pcont $rel [expr {$ye1 + 0.025}]
+        gate $rel [lindex $bridge 0] [expr {$ntop - $wd}]
     }
-    m1 -3.99 $ye1 -2.70 $ye2
+    fisbox::rect poly [x -3.92] [lindex $bridge 0] [x -2.77] [lindex $bridge 1]
+    gate -2.835 $ntop [expr {$yc1 + 0.23}]
+    pcont -2.835 [expr {$yc1 + 0.025}]
+    m1 -3.03 $yc1 -2.32 $yc2
 
-    # A_N and CLK on level B, A on level E
-    gate 2.835 $ntop [expr {$yb1 + 0.23}]
-    pcont 2.835 [expr {$yb1 + 0.025}]
-    m1 2.43 $yb1 3.14 $yb2
-    gate 4.365 $ntop [expr {$yb1 + 0.23}]
-    pcont 4.365 [expr {$yb1 + 0.025}]
-    m1 4.20 $yb1 4.95 $yb2
-    gate 3.345 $ntop [expr {$ye1 + 0.23}]
-    pcont 3.345 [expr {$ye1 + 0.025}]
-    m1 3.00 $ye1 3.75 $ye2
+    # A_N, A and CLK on level C, with equal poly on the A pair
+    foreach rel {2.835 3.345 4.365} {
+        gate $rel $ntop [expr {$yc1 + 0.23}]
+        pcont $rel [expr {$yc1 + 0.025}]
+    }
+    m1 2.06 $yc1 2.965 $yc2
+    m1 3.145 $yc1 3.86 $yc2
+    m1 4.20 $yc1 4.95 $yc2
 
     # ports in the schematic's order
-    fisbox::pin Q metal1 [x -5.72] $yd1 [x -1.90] $yd2 output
-    fisbox::pin Q_N metal1 [x 1.90] $yd1 [x 5.72] $yd2 output
-    fisbox::pin A metal1 [x 3.00] $ye1 [x 3.75] $ye2 input
-    fisbox::pin A_N metal1 [x 2.43] $yb1 [x 3.14] $yb2 input
+    fisbox::pin Q metal1 [x -5.72] $ye1 [x -1.85] $ye2 output
+    fisbox::pin Q_N metal1 [x 1.85] $ye1 [x 5.72] $ye2 output
+    fisbox::pin A metal1 [x 3.145] $yc1 [x 3.86] $yc2 input
+    fisbox::pin A_N metal1 [x 2.06] $yc1 [x 2.965] $yc2 input
     fisbox::pin B metal1 [x -4.50] $yc1 [x -3.21] $yc2 input
-    fisbox::pin B_N metal1 [x -3.99] $ye1 [x -2.70] $ye2 input
-    fisbox::pin CLK metal1 [x 4.20] $yb1 [x 4.95] $yb2 input
+    fisbox::pin B_N metal1 [x -3.03] $yc1 [x -2.32] $yc2 input
+    fisbox::pin CLK metal1 [x 4.20] $yc1 [x 4.95] $yc2 input
 
     fisbox::finish
 }
