@@ -139,11 +139,15 @@ Second review
        coupling to one other net differs from its partner's although the
        totals match.
      - medium
-     - Still open: the drawn gates show it (see the rails figures on the
-       cells page). The leaf-cell rule is that each rail's coupling to any
-       one net differs from its partner's by under 0.2 fF.
-     - ``benches/rails.tcl`` on the extracted gates;
-       ``review:leaf_coupling`` is open.
+     - Fixed in the gates. The first drawing gave 0.62 fF (Q_N to
+       ``OUT_N``). ``OUT`` and ``OUT_N`` now run on the same level, ``Q`` and
+       ``Q_N`` run beside the VDD rail with no wire under them, and the two
+       ``B_N`` gates are joined under the DPDN. The rule is that each rail's
+       coupling to any one net differs from its partner's by at most 0.2 fF,
+       and so does its total.
+     - ``tests/leaf.test`` holds both gates to 0.2 fF;
+       ``benches/rails_cells.txt`` (``make rails``) gives 0.157 fF and
+       0.036 fF.
    * - 4
      - The evaluation row states no input arrival or output load.
      - medium

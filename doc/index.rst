@@ -93,6 +93,28 @@ draw.
   ``make test`` runs it. The routed block, not built yet, is what proves that
   every pin can be reached.
 
+Rail balance
+------------
+
+Both rails of every pair must load their driver and couple to every other net
+alike, or the charge of a cycle depends on the data. ``benches/rails.tcl``
+reads a netlist extracted by ``signoff extract`` and prints, for each pair,
+the difference of the two rails' total capacitance and the largest difference
+of their capacitance to any one other net. ``make rails`` runs it on both
+gates and keeps the output in ``benches/rails_cells.txt``; the figures below
+are from that run on commit 5707540.
+
+=================  ==============  ===================  ===============
+Gate               Worst total     Worst coupling       To net
+                   delta (fF)      delta (fF)
+=================  ==============  ===================  ===============
+``fisbox_and2_1``  0.036 (A/A_N)   0.157 (B/B_N)        VSS
+``fisbox_xor2_1``  0.036 (A/A_N)   0.157 (B/B_N)        VSS
+=================  ==============  ===================  ===============
+
+``tests/leaf.test`` holds both gates to the 0.2 fF of the macro's spec rows,
+so that a gate cannot break the macro's rail balance on its own.
+
 Views
 -----
 
