@@ -28,7 +28,6 @@ set candidates {
     foot150_dpdn075               {foot 1.5 dpdn 0.75}
     foot150_xp035_invn035         {foot 1.5 xp 0.35 invn 0.35}
     foot150_invp075_xp035_invn035 {foot 1.5 invp 0.75 xp 0.35 invn 0.35}
-    foot200_invp075_xp035_invn035 {foot 2.0 invp 0.75 xp 0.35 invn 0.35}
     foot188_invp075_xp035_invn035 {foot 1.88 invp 0.75 xp 0.35 invn 0.35}
     foot150_dpdn075_xn075         {foot 1.5 dpdn 0.75 xn 0.75}
 }
@@ -260,7 +259,10 @@ proc simulate_all {run_dirs} {
 proc read_results {run_dir} {
     set results {}
     foreach line [split [fileutil::cat [file join $run_dir chain.log]] \n] {
-        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} $line -> name value]} {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                fail "$run_dir: measurement $name is not a number: '$value'"
+            }
             dict set results $name $value
         }
     }
@@ -298,13 +300,30 @@ proc figures {run corner results} {
         dict set figures eval_ns_$wiring [expr {($y0 - $clk) * 1e9}]
         dict set figures q_and_fc_$wiring [expr {[measured $run $results ${wiring}_t3_charge] * 1e15}]
         dict set figures q_xor_fc_$wiring [expr {[measured $run $results ${wiring}_y1_charge] * 1e15}]
-        dict set figures eval_ns_$wiring [expr {([dict get $results ${wiring}_y0_rise] - $clk) * 1e9}]
-        dict set figures q_and_fc_$wiring [expr {[dict get $results ${wiring}_t3_charge] * 1e15}]
-        dict set figures q_xor_fc_$wiring [expr {[dict get $results ${wiring}_y1_charge] * 1e15}]
     }
     dict set figures eval_ns [expr {max([dict get $figures eval_ns_a], [dict get $figures eval_ns_b])}]
     dict set figures low_rail_v $worst
     return $figures
+}
+
+# Return the narrowest candidate whose eval_ns is within the limit.
+proc choose {candidates table} {
+    global base_sizes limit_ns
+    set chosen ""
+    dict for {name overrides} $candidates {
+        set width [total_width [dict merge $base_sizes $overrides]]
+        if {[dict get $table $name eval_ns] > $limit_ns} {
+            continue
+        }
+        if {$chosen eq "" || $width < $chosen_width} {
+            set chosen $name
+            set chosen_width $width
+        }
+    }
+    if {$chosen eq ""} {
+        fail "no candidate evaluates within $limit_ns ns at ss"
+    }
+    return $chosen
 }
 
 proc source_revision {} {
@@ -312,76 +331,68 @@ proc source_revision {} {
     if {[catch {exec git -C $repo_dir rev-parse --short HEAD} commit]} {
         return "uncommitted tree"
     }
-    if {[exec git -C $repo_dir status --porcelain -- benches/sizing] ne ""} {
+    # the output file itself is rewritten while the bench runs
+    if {[exec git -C $repo_dir status --porcelain -- benches/sizing \
+            :!benches/sizing/results.txt] ne ""} {
         return "commit $commit with uncommitted changes in benches/sizing"
     }
     return "commit $commit"
 }
 
-# sweep the candidates at ss
-set run_dirs {}
-dict for {name overrides} $candidates {
-    lappend run_dirs [write_deck ss_$name ss [dict merge $base_sizes $overrides] 0]
-}
-simulate_all $run_dirs
-
-set table {}
-dict for {name overrides} $candidates {
-    set result [figures ss_$name ss [read_results [file join $build_dir ss_$name]]]
-    dict set table $name $result
-    progress [format "%s: eval_ns = %.3f" $name [dict get $result eval_ns]]
-}
-
-# choose the narrowest candidate within the limit
-set chosen ""
-dict for {name overrides} $candidates {
-    set width [total_width [dict merge $base_sizes $overrides]]
-    if {[dict get $table $name eval_ns] > $limit_ns} {
-        continue
+# run the sweep unless sourced by a test
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    # sweep the candidates at ss
+    set run_dirs {}
+    dict for {name overrides} $candidates {
+        lappend run_dirs [write_deck ss_$name ss [dict merge $base_sizes $overrides] 0]
     }
-    if {$chosen eq "" || $width < $chosen_width} {
-        set chosen $name
-        set chosen_width $width
-    }
-}
-if {$chosen eq ""} {
-    fail "no candidate evaluates within $limit_ns ns at ss"
-}
-set chosen_sizes [dict merge $base_sizes [dict get $candidates $chosen]]
-progress "chosen: $chosen"
+    simulate_all $run_dirs
 
-# chosen sizes at tt and at ss with driven inputs
-simulate_all [list \
-    [write_deck tt_$chosen tt $chosen_sizes 0] \
-    [write_deck ss_${chosen}_driven ss $chosen_sizes 1]]
-set typical [figures tt_$chosen tt [read_results [file join $build_dir tt_$chosen]]]
-set driven [figures ss_${chosen}_driven ss [read_results [file join $build_dir ss_${chosen}_driven]]]
-
-# print the report
-puts "* SABL sizing: tclsh benches/sizing/run.tcl ([source_revision])"
-puts "* chain AND T2, XOR y2, AND T3, XOR y1, AND T4, XOR y0 with x3 x2 x1 x0 = 0110"
-puts "* ss is mos_ss 1.08 V 125 C, tt is mos_tt 1.2 V 25 C"
-puts "* widths in um, eval_ns from CLK rise to y0, q_fc per cycle for AND T3 and XOR y1 of chain a"
-puts ""
-dict for {name overrides} $candidates {
-    set sizes [dict merge $base_sizes $overrides]
-    set result [dict get $table $name]
-    puts [format "candidate = %-29s width_um = %5.2f eval_ns_a = %.3f eval_ns_b = %.3f eval_ns = %.3f q_and_fc = %.1f q_xor_fc = %.1f" \
-        $name [total_width $sizes] \
-        [dict get $result eval_ns_a] [dict get $result eval_ns_b] [dict get $result eval_ns] \
-        [dict get $result q_and_fc_a] [dict get $result q_xor_fc_a]]
-}
-puts ""
-puts "limit_ns = $limit_ns"
-puts "chosen = $chosen"
-dict for {role width} $chosen_sizes {
-    puts "w_${role}_um = $width"
-}
-puts [format "width_um = %.2f" $chosen_width]
-foreach {label result} [list ss [dict get $table $chosen] tt $typical ss_driven $driven] {
-    foreach wiring {a b} {
-        puts [format "eval_ns_${label}_$wiring = %.3f" [dict get $result eval_ns_$wiring]]
+    set table {}
+    dict for {name overrides} $candidates {
+        set result [figures ss_$name ss [read_results [file join $build_dir ss_$name]]]
+        dict set table $name $result
+        progress [format "%s: eval_ns = %.3f" $name [dict get $result eval_ns]]
     }
-    puts [format "eval_ns_$label = %.3f" [dict get $result eval_ns]]
+
+    # choose the narrowest candidate within the limit
+    set chosen [choose $candidates $table]
+    set chosen_sizes [dict merge $base_sizes [dict get $candidates $chosen]]
+    progress "chosen: $chosen"
+
+    # chosen sizes at tt and at ss with driven inputs
+    simulate_all [list \
+        [write_deck tt_$chosen tt $chosen_sizes 0] \
+        [write_deck ss_${chosen}_driven ss $chosen_sizes 1]]
+    set typical [figures tt_$chosen tt [read_results [file join $build_dir tt_$chosen]]]
+    set driven [figures ss_${chosen}_driven ss [read_results [file join $build_dir ss_${chosen}_driven]]]
+
+    # print the report
+    puts "* SABL sizing: tclsh benches/sizing/run.tcl ([source_revision])"
+    puts "* chain AND T2, XOR y2, AND T3, XOR y1, AND T4, XOR y0 with x3 x2 x1 x0 = 0110"
+    puts "* ss is mos_ss 1.08 V 125 C, tt is mos_tt 1.2 V 25 C"
+    puts "* widths in um, eval_ns from CLK rise to y0, q_fc per cycle for AND T3 and XOR y1 of chain a"
+    puts ""
+    dict for {name overrides} $candidates {
+        set sizes [dict merge $base_sizes $overrides]
+        set result [dict get $table $name]
+        puts [format "candidate = %-29s width_um = %5.2f eval_ns_a = %.3f eval_ns_b = %.3f eval_ns = %.3f q_and_fc = %.1f q_xor_fc = %.1f" \
+            $name [total_width $sizes] \
+            [dict get $result eval_ns_a] [dict get $result eval_ns_b] [dict get $result eval_ns] \
+            [dict get $result q_and_fc_a] [dict get $result q_xor_fc_a]]
+    }
+    puts ""
+    puts "limit_ns = $limit_ns"
+    puts "chosen = $chosen"
+    dict for {role width} $chosen_sizes {
+        puts "w_${role}_um = $width"
+    }
+    puts [format "width_um = %.2f" [total_width $chosen_sizes]]
+    foreach {label result} [list ss [dict get $table $chosen] tt $typical ss_driven $driven] {
+        foreach wiring {a b} {
+            puts [format "eval_ns_${label}_$wiring = %.3f" [dict get $result eval_ns_$wiring]]
+        }
+        puts [format "eval_ns_$label = %.3f" [dict get $result eval_ns]]
+    }
+    puts [format "low_rail_v_ss = %.3f" [dict get $table $chosen low_rail_v]]
 }
-puts [format "low_rail_v_ss = %.3f" [dict get $table $chosen low_rail_v]]
