@@ -2,6 +2,7 @@
 # SABL gate sizing
 
 package require fileutil
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] gen views.tcl]
 
 set bench_dir [file dirname [file normalize [info script]]]
 set repo_dir [file dirname [file dirname $bench_dir]]
@@ -167,6 +168,35 @@ proc measurements {wiring vdd} {
     return [join $lines \n]
 }
 
+# Write both gates from their circuit descriptions, each width a parameter of its role
+proc write_gates {path} {
+    global repo_dir
+    set roles {
+        precharge/pmos pre cross/pmos xp cross/nmos xn equaliser/nmos eq
+        footer/nmos foot inverter/pmos invp inverter/nmos invn dpdn/nmos dpdn
+    }
+    set channel [open $path w]
+    puts $channel "* SABL gates written by benches/sizing/run.tcl from cells/"
+    foreach {cell name} {fisbox_and2_1 sabl_and fisbox_xor2_1 sabl_xor} {
+        set description [views::read_cell [file join $repo_dir cells $cell.tcl]]
+        set text [views::spice $description]
+        foreach device [dict get $description devices] {
+            set key [dict get $device role]/[dict get $device type]
+            if {![dict exists $roles $key]} {
+                fail "$cell: device [dict get $device name] has no sizing parameter for $key"
+            }
+            set line "X[dict get $device name] [join [dict get $device nets]]"
+            regsub "(\n$line \\S+) w=\\S+" $text "\\1 w=\{w_[dict get $roles $key]\}" text
+        }
+        regsub -all -line {^\.(subckt|ends) fisbox_\w+} $text ".\\1 $name" text
+        if {[regexp -line {^X.* w=[0-9]} $text line]} {
+            fail "$cell: no sizing parameter replaced the width of '$line'"
+        }
+        puts $channel $text
+    }
+    close $channel
+}
+
 proc write_deck {run corner sizes driven} {
     global corners bench_dir build_dir t_stop t_measure
     set run_dir [file join $build_dir $run]
@@ -190,7 +220,8 @@ proc write_deck {run corner sizes driven} {
     set deck [open [file join $run_dir chain.cir] w]
     puts $deck "* SABL chain $run"
     puts $deck ".lib cornerMOSlv.lib $lib"
-    puts $deck ".include [file join $bench_dir sabl_gates.spice]"
+    write_gates [file join $run_dir sabl_gates.spice]
+    puts $deck ".include [file join $run_dir sabl_gates.spice]"
     puts $deck ".param [join $params]"
     puts $deck ".temp $temp"
     puts $deck ""
