@@ -7,8 +7,9 @@ corner (``mos_ss``, 1.08 V, 125 C) on a six-level chain that reproduces the
 longest path of the PRIDE Sbox-4, and the narrowest sizing that evaluates the
 chain within 1.47 ns is kept. Both gates use the same widths.
 
-The figures below were made by ``tclsh benches/sizing/run.tcl`` on an
-uncommitted tree. The full output is kept in ``benches/sizing/results.txt``.
+The figures below were made by ``make sizing`` (``tclsh
+benches/sizing/run.tcl``) on commit 727e48f, at ss and, for the chosen sizes,
+at tt. The full output is kept in ``benches/sizing/results.txt``.
 
 The chain
 ---------
@@ -81,7 +82,7 @@ Footer  DPDN   Inv.   Inv.   Cross  Cross  Width  eval_ns  q_and_fc  q_xor_fc
 1.5     0.75   0.5    0.5    0.5    0.5    11.50  1.555    13.7      15.3
 1.5     0.5    0.5    0.35   0.35   0.5    9.40   1.529    10.9      12.0
 1.5     0.5    0.75   0.35   0.35   0.5    9.90   1.481    11.7      12.8
-2.0     0.5    0.75   0.35   0.35   0.5    10.40  1.452    11.7      12.8
+1.88    0.5    0.75   0.35   0.35   0.5    10.28  1.458    11.7      12.8
 1.5     0.75   0.5    0.5    0.5    0.75   12.00  1.544    14.6      16.2
 ======  =====  =====  =====  =====  =====  =====  =======  ========  ========
 
@@ -92,6 +93,12 @@ speeds up evaluation, as both load the ``OUT`` nodes and the cross-coupled
 pmos also opposes their discharge. The inverter nmos only discharges the
 output during precharge, which has time to spare. A wider inverter pmos
 drives the three gate inputs on ``y2`` faster.
+
+The footer is limited to 1.88 um. Every NMOS gate of a cell must keep
+0.30 um (rule pSD.j) from the pSD of the ties under the VSS rail of a
+neighbouring row, so an NMOS finger ends at y = 0.48 um and is at most
+0.94 um wide. The cell draws the footer in two fingers, and a wider footer
+would need a third finger and a wider cell.
 
 Chosen sizes
 ------------
@@ -105,26 +112,28 @@ Precharge            MP_PRE1, MP_PRE2        0.5
 Cross-coupled pmos   MP_X1, MP_X2            0.35
 Cross-coupled nmos   MN_X1, MN_X2            0.5
 Equaliser            MN_EQ                   0.5
-Footer               MN_FOOT                 2.0
+Footer               MN_FOOT                 1.88 (2 x 0.94)
 Inverter pmos        MP_Q, MP_QN             0.75
 Inverter nmos        MN_Q, MN_QN             0.35
 Pull-down network    MN_A to MN_BN2 (six)    0.5
 ===================  ======================  ======
 
-The total width is 10.40 um per gate. All times are in ns.
+The total width is 10.28 um per gate. All times are in ns.
 
 =======================================  =========  =========  =======
 Run                                      Chain a    Chain b    eval_ns
 =======================================  =========  =========  =======
-ss (mos_ss, 1.08 V, 125 C)               1.452      1.427      1.452
-tt (mos_tt, 1.2 V, 25 C)                 0.876      0.867      0.876
-ss, first level driven by SABL gates     1.698      1.668      1.698
+ss (mos_ss, 1.08 V, 125 C)               1.458      1.432      1.458
+tt (mos_tt, 1.2 V, 25 C)                 0.880      0.870      0.880
+ss, first level driven by SABL gates     1.704      1.674      1.704
 =======================================  =========  =========  =======
 
 In the last row each input of ``T2`` comes from a SABL AND gate instead of an
 ideal source, so the chain starts one gate delay after CLK. The time is still
 measured from the CLK rise to ``y0``. This figure is only reported, because
-the 1.47 ns limit applies to the chain with ideal inputs. The highest level
+the 1.47 ns limit applies to the chain with ideal inputs. It is over the
+1.6 ns of the macro's evaluation row, so that row needs a stated input arrival
+(the open item ``review:input_arrival``). The highest level
 reached by any rail that must stay low was 0.034 V at ss.
 
 Running the bench
@@ -134,7 +143,7 @@ Run the bench from the top of the repository:
 
 .. code-block:: sh
 
-   tclsh benches/sizing/run.tcl > benches/sizing/results.txt
+   make sizing
 
 ``PDK_ROOT`` must point to the folder that holds ``ihp-sg13g2``. The script
 writes one deck per run into its own folder under ``build/sizing/`` together
@@ -142,8 +151,9 @@ with a copy of the kit's ``.spiceinit`` limited to one thread, and runs four
 ngspice processes at a time. Progress goes to standard error and the figures
 to standard output as ``name = value`` lines. The script exits with status 1
 if an ngspice run fails, a measurement is missing, a rail check fails or no
-candidate meets the limit. A full run takes about 25 seconds.
+candidate meets the limit. A full run took 33 s on commit 727e48f with four workers.
 
-The gate netlists used by the bench are in
-``benches/sizing/sabl_gates.spice``, with every width taken from a
-``w_<role>`` parameter.
+The bench writes both gates into each run folder from their circuit
+descriptions in ``cells/``, the same source as ``spice/``, with every width
+replaced by the ``w_<role>`` parameter of its role. The tests of the bench
+are in ``tests/sizing.test``.
