@@ -6,7 +6,7 @@ source [file join $fisbox::root gen views.tcl]
 namespace eval sabl {
     # cell width in sites, and its centre line
     variable sites 25
-    variable xc 6.00
+    variable xc [expr {$sites * 0.48 / 2}]
 
     # NMOS band: top of every NMOS active, contact row and two tracks below it
     variable ntop 1.42
@@ -95,12 +95,6 @@ proc sabl::strap {rel y1 y2} {
     m1 [expr {$rel - 0.08}] $y1 [expr {$rel + 0.08}] $y2
 }
 
-# Horizontal Metal1 run on a gap level
-proc sabl::run {name x1 x2} {
-    lassign [level $name] y1 y2
-    m1 $x1 $y1 $x2 $y2
-}
-
 # Via1 on an NMOS contact column, with its Metal1 pad and a Metal2 stub to a line
 proc sabl::via {rel line} {
     variable viay
@@ -120,16 +114,20 @@ proc sabl::m2line {line x1 x2} {
 
 # Device widths from the circuit description, refused where the placement draws others
 proc sabl::widths_checked {cell path} {
+    set drawn {
+        precharge/pmos 0.5 cross/pmos 0.35 cross/nmos 0.5 equaliser/nmos 0.5
+        footer/nmos 1.88 inverter/pmos 0.75 inverter/nmos 0.35 dpdn/nmos 0.5
+    }
     set description [views::read_cell $path]
     set widths {}
     foreach device [dict get $description devices] {
-        dict set widths [dict get $device name] [dict get $device w]
-    }
-    set drawn {MP_PRE1 0.5 MP_X1 0.35 MP_Q 0.75 MN_X1 0.5 MN_EQ 0.5 MN_FOOT 1.88 MN_Q 0.35 MN_A 0.5}
-    dict for {name value} $drawn {
-        if {[dict get $widths $name] != $value} {
-            error "$cell: $name is [dict get $widths $name] um in the description, the placement is drawn for $value um"
+        set name [dict get $device name]
+        set w [dict get $device w]
+        set key [dict get $device role]/[dict get $device type]
+        if {![dict exists $drawn $key] || $w != [dict get $drawn $key]} {
+            error "$cell: $name is $w um in the description, the placement does not draw it"
         }
+        dict set widths $name $w
     }
     return $widths
 }

@@ -63,6 +63,6 @@ test layout-2.1 {a gate with a size the placement does not draw is refused} -set
     puts $channel "quit -noprompt"
     close $channel
     exec magic -dnull -noconsole -rcfile $rc $probe </dev/null 2>@1
-} -match glob -result "*refused: *MN_FOOT is 2.0 um in the description*"
+} -match glob -result "*refused: *MN_FOOT is 2.0 um in the description, the placement does not draw it*"
 
 cleanupTests
