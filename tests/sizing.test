@@ -27,7 +27,7 @@ bench eval {
     proc progress {text} {
         lappend ::said $text
         if {$::echo} {
-            puts stderr "    bench: $text"
+            puts "    bench: $text"
         }
     }
 }
