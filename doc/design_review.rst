@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before the design work, and a second review of the plan
-added five cases. Each row is a failing case that was shown, what was done
+added five cases. A third review worked concrete cases on the drawn and
+extracted gates. Each row is a failing case that was shown, what was done
 about it, and what covers it. A row whose part is not built yet says so; its
 open item is in ``signoff/pending``.
 
@@ -162,3 +163,85 @@ Second review
      - A small block that places the macro from its LEF and joins every pin
        and supply.
      - Not built: ``block:fisbox_sbox4_macro``.
+
+Review of the drawn gates
+-------------------------
+
+A reviewer with no part in the layout simulated the gates extracted by
+``signoff extract`` (tt and ss) and checked the floorplan budget against the
+LEF views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - B pair at the CLK rise, A pair 0.25 or 0.5 ns later: the extracted AND
+       with A = 0, B = 1 raises Q, and the XOR with A = 0, B = 0 raises Q, at
+       ss and tt. The schematic is right in every case. ``xa`` carries
+       3.18 fF (``xb`` 2.17 fF) against 1.13 fF on ``n1``, because the wires
+       from the DPDN tops to the A pair cross the whole cell on Metal1; when
+       B arrives first, ``n1`` shares its charge with ``xa`` and the sense
+       amplifier resolves before A. Removing the 2.75 fF of ``xa`` wiring
+       alone made every arc right.
+     - critical
+     - Still open: the DPDN must be redrawn so that ``xa`` and ``xb`` stay
+       local to their three transistors and equal. The gates must not be
+       tiled into the macro before that.
+     - ``review:late_a_arrival``; no bench covers late inputs yet.
+   * - 2
+     - Supply charge of one extracted gate over its four inputs, whole
+       cycles, 5 ps step: spread 14.9 % (AND) and 22.7 % (XOR) at ss, 13.1 %
+       and 16.7 % at tt, against 1.9 % and 0.31 % for the schematic, and the
+       charge depends on the previous input.
+     - critical
+     - Still open, with the same cause as row 1 and the unequal ``OUT``
+       and ``OUT_N`` of row 4.
+     - ``review:gate_charge``; the charge bench is not built.
+   * - 3
+     - The sizing chain with the extracted gates takes 1.662 ns at ss (late
+       inputs on pin B), against 1.432 ns for the schematic.
+     - high
+     - Still open: over 1.6 ns before any wire; expected to shrink with
+       row 1's fix, to be measured again.
+     - ``review:extracted_chain``.
+   * - 4
+     - ``OUT`` has 2.14 fF and ``OUT_N`` 2.54 fF (``OUT_N`` couples 0.38 fF
+       to ``com`` and 0.27 fF to CLK); ``n1`` and ``n2`` differ by 0.15 fF
+       (AND) and 0.35 fF (XOR).
+     - medium
+     - Still open; the user guide no longer calls ``OUT`` and ``OUT_N``
+       balanced.
+     - ``review:gate_charge``.
+   * - 5
+     - The channel budget left out the four pairs T1 to T4 from each AND to
+       its XOR.
+     - medium
+     - Fixed in the floorplan budget: 117 um2 more.
+     - The floorplan budget page.
+   * - 6
+     - A free track between two pairs still couples 1.53 fF over 25 um
+       (0.061 fF/um), so a pair beside another pair's rail breaks 0.2 fF
+       after 3.3 um.
+     - medium
+     - Fixed in the budget: a VSS wire runs between every two pairs.
+     - The floorplan budget page.
+   * - 7
+     - ``Q`` and ``Q_N`` sit at opposite ends of the gate, so a mirrored T
+       pair needs a matching detour on one rail; ``B`` and ``Q`` are reached
+       only from the channel above the Metal2 obstruction.
+     - low
+     - Noted in the budget; the macro's own layout must match the detours
+       and orient its slices.
+     - ``cell:fisbox_sbox4``.
+
+Cases the reviewer worked with no fault: start-up from power-up with CLK low
+or high (no stuck or doubly high output after the first precharge); the CLK
+poly line (568 and 441 ohm to the two precharge transistors, 0.06 ps of skew,
+precharge done within 232 ps of a 2 ns half-period at ss); the arithmetic and
+tap distances of the floorplan budget; pin spots and CLK antenna area.

@@ -56,20 +56,33 @@ channels and vertically on Metal2 over the channel ends and the free parts of
 the gates, and the rails of the slices shield the outer tracks of each
 channel. Metal3 and above stay free.
 
+``Q`` and ``Q_N`` sit at opposite ends of each gate, so a mirrored pair from
+an AND to its XOR needs a matching detour on one rail, and the budget holds no
+extra track for it. Metal2 above y = 2.04 um is free along the whole gate
+(about four tracks), far fewer than the pairs need, and ``B`` and ``Q`` are
+reached only from the channel on the side away from the gate's Metal2, which
+fixes the orientation of each slice.
+
 Channel budget
 --------------
 
 The slices are stacked in the order ``y3, y2, y1, y0`` from the top. A pair in
-a channel takes two Metal1 tracks and a VSS wire or a free track beside it,
-because a pair never runs beside another pair's single rail. With the Metal1
-pitch of 0.34 um that is 1.02 um a pair.
+a channel takes two Metal1 tracks and a VSS wire beside it, because a pair
+never runs beside another pair's single rail. A free track is not enough: two
+Metal1 wires with one free track between them couple 0.061 fF/um, so a rail
+beside another pair breaks the 0.2 fF of ``coupling_balance`` after 3.3 um.
+With the Metal1 pitch of 0.34 um that is 1.02 um a pair.
+
+Each slice's pair from its AND to its XOR (T1 to T4) also runs in a channel,
+because the row itself has no free Metal1 between the two gates. T1 can use
+only the channel below slice ``y3``.
 
 =========================  =====================================  =====  ===========
 Channel                    Pairs                                  Pairs  Height (um)
 =========================  =====================================  =====  ===========
-``y3`` to ``y2``           X0, X1, X2, X3 to both slices, Y3      5      5.5
-``y2`` to ``y1``           X3, Y3 to T3, Y2                       3      3.5
-``y1`` to ``y0``           X2, Y2 to T4, Y1, Y0                   4      4.5
+``y3`` to ``y2``           X0, X1, X2, X3 to both slices, Y3, T1  6      6.6
+``y2`` to ``y1``           X3, Y3 to T3, Y2, T2, T3               5      5.5
+``y1`` to ``y0``           X2, Y2 to T4, Y1, Y0, T4               5      5.5
 =========================  =====================================  =====  ===========
 
 Each channel also keeps 0.22 um (rule M1.e) from the 0.44 um rails of the
@@ -85,12 +98,13 @@ Area
 Part                       Size                          Area (um2)
 =========================  ============================  ===========
 Four slices                28.80 x 3.78 each             435
-Three channels             28.80 x 13.5                  389
-Input and output columns   2 x 5.0 x 28.6                286
-Macro                      38.8 x 28.6                   about 1110
+Three channels             28.80 x 17.6                  507
+Input and output columns   2 x 5.0 x 32.7                327
+Macro                      38.8 x 32.7                   about 1270
 =========================  ============================  ===========
 
-The budget is about 1110 um2, twice the 500 um2 of the first plan. The gates
+The budget is about 1270 um2, two and a half times the 500 um2 of the first
+plan. The gates
 are 12 um wide because the cell keeps a mirror-symmetric pull-up at its centre
 and draws the 1.88 um footer in two fingers (see the sizing page), and the
 channels cost as much as the slices. The area goal of the macro is set from

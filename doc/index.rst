@@ -80,7 +80,15 @@ draw.
   0.24 um past each side.
 - The PMOS pull-up (precharge, cross-coupled pair and output inverters) is
   mirror-symmetric about the cell's centre line, and so are the cross-coupled
-  NMOS, ``OUT`` and ``OUT_N``, ``Q`` and ``Q_N``.
+  NMOS and the placement of ``Q`` and ``Q_N``. The wiring of ``OUT`` and
+  ``OUT_N`` is not balanced yet (see the design review).
+
+.. warning::
+
+   The drawn DPDN is not fit for the macro yet. Its internal node ``xa`` (and
+   ``xb``) carries 2 to 3 fF of wiring, and the extracted gates give the
+   wrong output when the A pair arrives after the B pair. The design review
+   lists this and the charge spread of the extracted gates as open faults.
 - Every NMOS gate keeps 0.30 um (rule pSD.j) from the ties under the VSS rail
   of a neighbouring row, which limits an NMOS finger to 0.94 um. The 1.88 um
   footer is drawn as two fingers.
