@@ -5,437 +5,501 @@ timestamp 0
 << checkpaint >>
 rect -2000 -2000 2001 2001
 << nwell >>
-rect -48 350 2448 834
+rect -48 350 2352 834
 << nmos >>
-rect 110 214 136 284
-rect 314 184 340 284
-rect 416 184 442 284
-rect 518 184 544 284
-rect 620 184 646 284
-rect 1058 184 1084 284
-rect 1187 184 1213 284
-rect 1316 184 1342 284
-rect 1754 184 1780 284
-rect 1856 184 1882 284
-rect 2060 96 2086 284
-rect 2162 96 2188 284
-rect 2264 214 2290 284
+rect 200 214 226 284
+rect 302 96 328 284
+rect 404 184 430 284
+rect 704 184 730 284
+rect 806 184 832 284
+rect 1010 184 1036 284
+rect 1139 184 1165 284
+rect 1268 184 1294 284
+rect 1472 184 1498 284
+rect 1574 184 1600 284
+rect 1874 184 1900 284
+rect 1976 96 2002 284
+rect 2078 214 2104 284
 << pmos >>
-rect 842 510 868 660
-rect 950 560 976 660
-rect 1058 590 1084 660
-rect 1316 590 1342 660
-rect 1424 560 1450 660
-rect 1532 510 1558 660
+rect 200 510 226 660
+rect 302 560 328 660
+rect 1010 544 1036 614
+rect 1268 544 1294 614
+rect 1976 560 2002 660
+rect 2078 510 2104 660
 << ndiff >>
-rect 42 270 110 284
-rect 42 238 56 270
-rect 88 238 110 270
-rect 42 214 110 238
-rect 136 270 204 284
-rect 136 238 158 270
-rect 190 238 204 270
-rect 136 214 204 238
-rect 246 270 314 284
-rect 246 238 260 270
-rect 292 238 314 270
-rect 246 184 314 238
-rect 340 270 416 284
-rect 340 238 362 270
-rect 394 238 416 270
-rect 340 184 416 238
-rect 442 270 518 284
-rect 442 238 464 270
-rect 496 238 518 270
-rect 442 184 518 238
-rect 544 270 620 284
-rect 544 238 566 270
-rect 598 238 620 270
-rect 544 184 620 238
-rect 646 270 714 284
-rect 646 238 668 270
-rect 700 238 714 270
-rect 646 184 714 238
-rect 990 270 1058 284
-rect 990 238 1004 270
+rect 132 270 200 284
+rect 132 238 146 270
+rect 178 238 200 270
+rect 132 214 200 238
+rect 226 270 302 284
+rect 226 238 248 270
+rect 280 238 302 270
+rect 226 214 302 238
+rect 256 96 302 214
+rect 328 270 404 284
+rect 328 238 350 270
+rect 382 238 404 270
+rect 328 184 404 238
+rect 430 270 498 284
+rect 430 238 452 270
+rect 484 238 498 270
+rect 430 184 498 238
+rect 328 96 374 184
+rect 636 270 704 284
+rect 636 238 650 270
+rect 682 238 704 270
+rect 636 184 704 238
+rect 730 270 806 284
+rect 730 238 752 270
+rect 784 238 806 270
+rect 730 184 806 238
+rect 832 270 900 284
+rect 832 238 854 270
+rect 886 238 900 270
+rect 832 184 900 238
+rect 942 270 1010 284
+rect 942 238 956 270
+rect 988 238 1010 270
+rect 942 184 1010 238
+rect 1036 270 1139 284
 rect 1036 238 1058 270
-rect 990 184 1058 238
-rect 1084 270 1187 284
-rect 1084 238 1106 270
-rect 1138 238 1187 270
-rect 1084 184 1187 238
-rect 1213 270 1316 284
-rect 1213 238 1262 270
+rect 1090 238 1139 270
+rect 1036 184 1139 238
+rect 1165 270 1268 284
+rect 1165 238 1214 270
+rect 1246 238 1268 270
+rect 1165 184 1268 238
+rect 1294 270 1362 284
 rect 1294 238 1316 270
-rect 1213 184 1316 238
-rect 1342 270 1410 284
-rect 1342 238 1364 270
-rect 1396 238 1410 270
-rect 1342 184 1410 238
-rect 1686 270 1754 284
-rect 1686 238 1700 270
-rect 1732 238 1754 270
-rect 1686 184 1754 238
-rect 1780 270 1856 284
-rect 1780 238 1802 270
-rect 1834 238 1856 270
-rect 1780 184 1856 238
-rect 1882 270 1950 284
-rect 1882 238 1904 270
-rect 1936 238 1950 270
-rect 1882 184 1950 238
-rect 1992 270 2060 284
-rect 1992 238 2006 270
-rect 2038 238 2060 270
-rect 1992 96 2060 238
-rect 2086 270 2162 284
-rect 2086 238 2108 270
-rect 2140 238 2162 270
-rect 2086 96 2162 238
-rect 2188 270 2264 284
-rect 2188 238 2210 270
-rect 2242 238 2264 270
-rect 2188 214 2264 238
-rect 2290 270 2358 284
-rect 2290 238 2312 270
-rect 2344 238 2358 270
-rect 2290 214 2358 238
-rect 2188 96 2234 214
+rect 1348 238 1362 270
+rect 1294 184 1362 238
+rect 1404 270 1472 284
+rect 1404 238 1418 270
+rect 1450 238 1472 270
+rect 1404 184 1472 238
+rect 1498 270 1574 284
+rect 1498 238 1520 270
+rect 1552 238 1574 270
+rect 1498 184 1574 238
+rect 1600 270 1668 284
+rect 1600 238 1622 270
+rect 1654 238 1668 270
+rect 1600 184 1668 238
+rect 1806 270 1874 284
+rect 1806 238 1820 270
+rect 1852 238 1874 270
+rect 1806 184 1874 238
+rect 1900 270 1976 284
+rect 1900 238 1922 270
+rect 1954 238 1976 270
+rect 1900 184 1976 238
+rect 1930 96 1976 184
+rect 2002 270 2078 284
+rect 2002 238 2024 270
+rect 2056 238 2078 270
+rect 2002 214 2078 238
+rect 2104 270 2172 284
+rect 2104 238 2126 270
+rect 2158 238 2172 270
+rect 2104 214 2172 238
+rect 2002 96 2048 214
 << pdiff >>
-rect 774 642 842 660
-rect 774 610 788 642
-rect 820 610 842 642
-rect 774 510 842 610
-rect 868 642 950 660
-rect 868 610 890 642
-rect 922 610 950 642
-rect 868 560 950 610
-rect 976 642 1058 660
-rect 976 610 1004 642
-rect 1036 610 1058 642
-rect 976 590 1058 610
-rect 1084 642 1316 660
-rect 1084 610 1184 642
-rect 1216 610 1316 642
-rect 1084 590 1316 610
-rect 1342 642 1424 660
-rect 1342 610 1364 642
-rect 1396 610 1424 642
-rect 1342 590 1424 610
-rect 976 560 1028 590
-rect 868 510 914 560
-rect 1372 560 1424 590
-rect 1450 642 1532 660
-rect 1450 610 1478 642
-rect 1510 610 1532 642
-rect 1450 560 1532 610
-rect 1486 510 1532 560
-rect 1558 642 1626 660
-rect 1558 610 1580 642
-rect 1612 610 1626 642
-rect 1558 510 1626 610
+rect 132 642 200 660
+rect 132 610 146 642
+rect 178 610 200 642
+rect 132 510 200 610
+rect 226 642 302 660
+rect 226 610 248 642
+rect 280 610 302 642
+rect 226 560 302 610
+rect 328 642 396 660
+rect 328 610 350 642
+rect 382 610 396 642
+rect 328 560 396 610
+rect 226 510 272 560
+rect 942 596 1010 614
+rect 942 564 956 596
+rect 988 564 1010 596
+rect 942 544 1010 564
+rect 1036 596 1268 614
+rect 1036 564 1136 596
+rect 1168 564 1268 596
+rect 1036 544 1268 564
+rect 1294 596 1362 614
+rect 1908 642 1976 660
+rect 1908 610 1922 642
+rect 1954 610 1976 642
+rect 1294 564 1316 596
+rect 1348 564 1362 596
+rect 1294 544 1362 564
+rect 1908 560 1976 610
+rect 2002 642 2078 660
+rect 2002 610 2024 642
+rect 2056 610 2078 642
+rect 2002 560 2078 610
+rect 2032 510 2078 560
+rect 2104 642 2172 660
+rect 2104 610 2126 642
+rect 2158 610 2172 642
+rect 2104 510 2172 610
 << ndiffc >>
-rect 56 238 88 270
-rect 158 238 190 270
-rect 260 238 292 270
-rect 362 238 394 270
-rect 464 238 496 270
-rect 566 238 598 270
-rect 668 238 700 270
-rect 1004 238 1036 270
-rect 1106 238 1138 270
-rect 1262 238 1294 270
-rect 1364 238 1396 270
-rect 1700 238 1732 270
-rect 1802 238 1834 270
-rect 1904 238 1936 270
-rect 2006 238 2038 270
-rect 2108 238 2140 270
-rect 2210 238 2242 270
-rect 2312 238 2344 270
+rect 146 238 178 270
+rect 248 238 280 270
+rect 350 238 382 270
+rect 452 238 484 270
+rect 650 238 682 270
+rect 752 238 784 270
+rect 854 238 886 270
+rect 956 238 988 270
+rect 1058 238 1090 270
+rect 1214 238 1246 270
+rect 1316 238 1348 270
+rect 1418 238 1450 270
+rect 1520 238 1552 270
+rect 1622 238 1654 270
+rect 1820 238 1852 270
+rect 1922 238 1954 270
+rect 2024 238 2056 270
+rect 2126 238 2158 270
 << pdiffc >>
-rect 788 610 820 642
-rect 890 610 922 642
-rect 1004 610 1036 642
-rect 1184 610 1216 642
-rect 1364 610 1396 642
-rect 1478 610 1510 642
-rect 1580 610 1612 642
+rect 146 610 178 642
+rect 248 610 280 642
+rect 350 610 382 642
+rect 956 564 988 596
+rect 1136 564 1168 596
+rect 1922 610 1954 642
+rect 1316 564 1348 596
+rect 2024 610 2056 642
+rect 2126 610 2158 642
 << poly >>
-rect 842 660 868 696
-rect 950 660 976 696
-rect 1058 660 1084 696
-rect 1316 660 1342 696
-rect 1424 660 1450 696
-rect 1532 660 1558 696
-rect 297 495 357 509
-rect 297 463 311 495
-rect 343 463 357 495
-rect 297 449 357 463
-rect 501 495 561 509
-rect 501 463 515 495
-rect 547 463 561 495
-rect 501 449 561 463
-rect 603 495 663 509
-rect 603 463 617 495
-rect 649 463 663 495
-rect 603 449 663 463
-rect 110 412 186 426
-rect 110 380 140 412
-rect 172 380 186 412
-rect 110 366 186 380
-rect 110 284 136 366
-rect 314 284 340 449
-rect 416 284 442 320
-rect 518 284 544 449
-rect 620 284 646 449
-rect 842 426 868 510
-rect 825 412 885 426
-rect 825 380 839 412
-rect 871 380 885 412
-rect 825 366 885 380
-rect 110 178 136 214
-rect 314 148 340 184
-rect 416 70 442 184
-rect 518 148 544 184
-rect 620 70 646 184
-rect 416 44 646 70
-rect 950 70 976 560
-rect 1058 358 1084 590
-rect 1170 530 1230 544
-rect 1170 498 1184 530
-rect 1216 498 1230 530
-rect 1170 484 1230 498
-rect 1058 344 1150 358
-rect 1058 312 1104 344
-rect 1136 312 1150 344
-rect 1058 298 1150 312
-rect 1058 284 1084 298
-rect 1187 284 1213 484
-rect 1316 426 1342 590
-rect 1250 412 1342 426
-rect 1250 380 1264 412
-rect 1296 380 1342 412
-rect 1250 366 1342 380
-rect 1316 284 1342 366
-rect 1058 148 1084 184
-rect 1187 148 1213 184
-rect 1316 148 1342 184
-rect 1424 70 1450 560
-rect 1532 426 1558 510
-rect 1737 495 1797 509
-rect 1737 463 1751 495
-rect 1783 463 1797 495
-rect 1737 449 1797 463
-rect 1839 495 1899 509
-rect 1839 463 1853 495
-rect 1885 463 1899 495
-rect 1839 449 1899 463
-rect 2043 495 2103 509
-rect 2043 463 2057 495
-rect 2089 463 2103 495
-rect 2043 449 2103 463
-rect 1515 412 1575 426
-rect 1515 380 1529 412
-rect 1561 380 1575 412
-rect 1515 366 1575 380
-rect 1754 284 1780 449
-rect 1856 284 1882 449
-rect 2060 284 2086 449
-rect 2214 412 2290 426
-rect 2214 380 2228 412
-rect 2260 380 2290 412
-rect 2214 366 2290 380
-rect 2162 284 2188 320
-rect 2264 284 2290 366
-rect 1754 148 1780 184
-rect 1856 148 1882 184
-rect 2264 178 2290 214
-rect 2060 70 2086 96
-rect 2162 70 2188 96
-rect 950 44 2188 70
+rect 200 660 226 696
+rect 302 660 328 696
+rect 789 651 849 665
+rect 789 619 803 651
+rect 835 619 849 651
+rect 1455 651 1515 665
+rect 789 605 849 619
+rect 1010 614 1036 650
+rect 1268 614 1294 650
+rect 1455 619 1469 651
+rect 1501 619 1515 651
+rect 1574 651 1642 665
+rect 1976 660 2002 696
+rect 2078 660 2104 696
+rect 1574 619 1596 651
+rect 1628 619 1642 651
+rect 537 573 597 587
+rect 200 426 226 510
+rect 200 412 266 426
+rect 200 380 220 412
+rect 252 380 266 412
+rect 200 366 266 380
+rect 200 284 226 366
+rect 302 284 328 560
+rect 537 541 551 573
+rect 583 541 597 573
+rect 537 527 597 541
+rect 687 573 747 587
+rect 687 541 701 573
+rect 733 541 747 573
+rect 687 527 747 541
+rect 404 495 492 509
+rect 404 463 446 495
+rect 478 463 492 495
+rect 404 449 492 463
+rect 404 284 430 449
+rect 200 178 226 214
+rect 404 148 430 184
+rect 302 70 328 96
+rect 554 70 580 527
+rect 704 284 730 527
+rect 806 284 832 605
+rect 1455 605 1515 619
+rect 1557 605 1642 619
+rect 1010 358 1036 544
+rect 1122 502 1182 516
+rect 1122 470 1136 502
+rect 1168 470 1182 502
+rect 1122 456 1182 470
+rect 1010 344 1102 358
+rect 1010 312 1056 344
+rect 1088 312 1102 344
+rect 1010 298 1102 312
+rect 1010 284 1036 298
+rect 1139 284 1165 456
+rect 1268 426 1294 544
+rect 1202 412 1294 426
+rect 1202 380 1216 412
+rect 1248 380 1294 412
+rect 1202 366 1294 380
+rect 1268 284 1294 366
+rect 1472 284 1498 605
+rect 1557 573 1617 605
+rect 1557 541 1571 573
+rect 1603 541 1617 573
+rect 1557 527 1617 541
+rect 1707 573 1767 587
+rect 1707 541 1721 573
+rect 1753 541 1767 573
+rect 1707 527 1767 541
+rect 1574 284 1600 527
+rect 704 148 730 184
+rect 806 148 832 184
+rect 1010 148 1036 184
+rect 1139 148 1165 184
+rect 1268 148 1294 184
+rect 1472 148 1498 184
+rect 1574 148 1600 184
+rect 1724 70 1750 527
+rect 1812 495 1900 509
+rect 1812 463 1826 495
+rect 1858 463 1900 495
+rect 1812 449 1900 463
+rect 1874 284 1900 449
+rect 1976 284 2002 560
+rect 2078 426 2104 510
+rect 2038 412 2104 426
+rect 2038 380 2052 412
+rect 2084 380 2104 412
+rect 2038 366 2104 380
+rect 2078 284 2104 366
+rect 1874 148 1900 184
+rect 2078 178 2104 214
+rect 1976 70 2002 96
+rect 302 44 2002 70
 << polycont >>
-rect 311 463 343 495
-rect 515 463 547 495
-rect 617 463 649 495
-rect 140 380 172 412
-rect 839 380 871 412
-rect 1184 498 1216 530
-rect 1104 312 1136 344
-rect 1264 380 1296 412
-rect 1751 463 1783 495
-rect 1853 463 1885 495
-rect 2057 463 2089 495
-rect 1529 380 1561 412
-rect 2228 380 2260 412
+rect 803 619 835 651
+rect 1469 619 1501 651
+rect 1596 619 1628 651
+rect 220 380 252 412
+rect 551 541 583 573
+rect 701 541 733 573
+rect 446 463 478 495
+rect 1136 470 1168 502
+rect 1056 312 1088 344
+rect 1216 380 1248 412
+rect 1571 541 1603 573
+rect 1721 541 1753 573
+rect 1826 463 1858 495
+rect 2052 380 2084 412
 << metal1 >>
-rect 0 712 2400 800
-rect 56 642 830 656
-rect 56 614 788 642
-rect 56 270 88 614
-rect 778 610 788 614
-rect 820 610 830 642
-rect 778 600 830 610
-rect 890 642 922 712
-rect 890 600 922 610
-rect 1004 642 1036 652
-rect 300 495 558 500
-rect 300 463 311 495
-rect 343 463 515 495
-rect 547 463 558 495
-rect 300 458 558 463
-rect 594 495 736 500
-rect 594 463 617 495
-rect 649 463 736 495
-rect 594 458 736 463
-rect 1004 412 1036 610
-rect 1184 642 1216 712
-rect 1184 530 1216 610
-rect 1364 642 1396 652
-rect 1174 498 1184 530
-rect 1216 498 1226 530
-rect 1184 488 1216 498
-rect 1364 412 1396 610
-rect 1478 642 1510 712
-rect 1478 600 1510 610
-rect 1570 642 2344 656
-rect 1570 610 1580 642
-rect 1612 614 2344 642
-rect 1612 610 1622 614
-rect 1570 600 1622 610
-rect 1612 495 1793 500
-rect 1612 463 1751 495
-rect 1783 463 1793 495
-rect 1612 458 1793 463
-rect 1829 495 1972 500
-rect 1829 463 1853 495
-rect 1885 463 1972 495
-rect 1829 458 1972 463
-rect 2040 495 2190 500
-rect 2040 463 2057 495
-rect 2089 463 2190 495
-rect 2040 458 2190 463
-rect 130 380 140 412
-rect 172 380 839 412
-rect 871 380 1264 412
-rect 1296 380 1306 412
-rect 1364 380 1529 412
-rect 1561 380 2228 412
-rect 2260 380 2270 412
-rect 56 228 88 238
-rect 158 270 190 280
-rect 158 44 190 238
-rect 233 275 319 276
-rect 233 235 256 275
-rect 296 235 319 275
-rect 233 234 319 235
-rect 362 270 394 280
-rect 362 124 394 238
-rect 437 275 523 276
-rect 437 235 460 275
-rect 500 235 523 275
-rect 437 234 523 235
-rect 566 270 598 280
-rect 566 192 598 238
-rect 641 275 727 276
-rect 641 235 664 275
-rect 704 235 727 275
-rect 641 234 727 235
-rect 1004 270 1036 380
-rect 1364 344 1396 380
-rect 1094 312 1104 344
-rect 1136 312 1396 344
-rect 1004 228 1036 238
-rect 1079 275 1165 276
-rect 1079 235 1102 275
-rect 1142 235 1165 275
-rect 1079 234 1165 235
-rect 1235 275 1321 276
-rect 1235 235 1258 275
-rect 1298 235 1321 275
-rect 1235 234 1321 235
-rect 1364 270 1396 312
-rect 1802 312 2140 344
-rect 1364 228 1396 238
-rect 1700 270 1732 280
-rect 1700 192 1732 238
-rect 1802 270 1834 312
-rect 2108 270 2140 312
-rect 1894 238 1904 270
-rect 1936 238 1946 270
-rect 1996 238 2006 270
-rect 2038 238 2048 270
-rect 1802 228 1834 238
-rect 566 160 1732 192
-rect 1904 124 1936 238
-rect 362 92 1936 124
-rect 2006 44 2038 238
-rect 2108 228 2140 238
-rect 2210 270 2242 280
-rect 2210 44 2242 238
-rect 2312 270 2344 614
-rect 2312 228 2344 238
-rect 0 -44 2400 44
+rect 0 712 2304 800
+rect 146 642 178 652
+rect 146 500 178 610
+rect 248 642 280 712
+rect 746 655 892 656
+rect 248 600 280 610
+rect 350 642 382 652
+rect 746 615 799 655
+rect 839 615 892 655
+rect 746 614 892 615
+rect 146 458 288 500
+rect 146 270 178 458
+rect 220 412 252 422
+rect 350 412 382 610
+rect 956 596 988 606
+rect 450 573 593 578
+rect 450 541 551 573
+rect 583 541 593 573
+rect 450 536 593 541
+rect 674 577 760 578
+rect 674 537 697 577
+rect 737 537 760 577
+rect 674 536 760 537
+rect 436 495 578 500
+rect 436 463 446 495
+rect 478 463 578 495
+rect 436 458 578 463
+rect 956 412 988 564
+rect 1136 596 1168 712
+rect 1442 655 1528 656
+rect 1442 615 1465 655
+rect 1505 615 1528 655
+rect 1442 614 1528 615
+rect 1564 651 1706 656
+rect 1564 619 1596 651
+rect 1628 619 1706 651
+rect 1564 614 1706 619
+rect 1922 642 1954 652
+rect 1136 502 1168 564
+rect 1316 596 1348 606
+rect 1126 470 1136 502
+rect 1168 470 1178 502
+rect 1316 412 1348 564
+rect 1544 577 1630 578
+rect 1544 537 1567 577
+rect 1607 537 1630 577
+rect 1544 536 1630 537
+rect 1711 573 1854 578
+rect 1711 541 1721 573
+rect 1753 541 1854 573
+rect 1711 536 1854 541
+rect 1726 495 1868 500
+rect 1726 463 1826 495
+rect 1858 463 1868 495
+rect 1726 458 1868 463
+rect 1922 412 1954 610
+rect 2024 642 2056 712
+rect 2024 600 2056 610
+rect 2126 642 2158 652
+rect 2126 500 2158 610
+rect 2016 458 2158 500
+rect 2052 412 2084 422
+rect 252 380 1216 412
+rect 1248 380 1258 412
+rect 1316 380 2052 412
+rect 220 370 252 380
+rect 146 228 178 238
+rect 248 270 280 280
+rect 248 44 280 238
+rect 350 270 382 280
+rect 350 124 382 238
+rect 452 270 484 280
+rect 452 192 484 238
+rect 637 275 695 298
+rect 637 235 646 275
+rect 686 235 695 275
+rect 637 234 695 235
+rect 752 270 784 280
+rect 752 192 784 238
+rect 452 160 784 192
+rect 854 270 886 280
+rect 854 192 886 238
+rect 956 270 988 380
+rect 1316 344 1348 380
+rect 2052 370 2084 380
+rect 1046 312 1056 344
+rect 1088 312 1348 344
+rect 956 228 988 238
+rect 1031 275 1117 276
+rect 1031 235 1054 275
+rect 1094 235 1117 275
+rect 1031 234 1117 235
+rect 1187 275 1273 276
+rect 1187 235 1210 275
+rect 1250 235 1273 275
+rect 1187 234 1273 235
+rect 1316 270 1348 312
+rect 1214 192 1246 234
+rect 1316 228 1348 238
+rect 1405 275 1463 298
+rect 1405 235 1414 275
+rect 1454 235 1463 275
+rect 1405 234 1463 235
+rect 1520 270 1552 280
+rect 854 160 1246 192
+rect 1520 192 1552 238
+rect 1609 275 1667 298
+rect 1609 235 1618 275
+rect 1658 235 1667 275
+rect 1609 234 1667 235
+rect 1820 270 1852 280
+rect 1820 192 1852 238
+rect 1520 160 1852 192
+rect 1922 270 1954 280
+rect 1922 124 1954 238
+rect 350 92 1954 124
+rect 2024 270 2056 280
+rect 2024 44 2056 238
+rect 2126 270 2158 458
+rect 2126 228 2158 238
+rect 0 -44 2304 44
 << via1 >>
-rect 256 270 296 275
-rect 256 238 260 270
-rect 260 238 292 270
-rect 292 238 296 270
-rect 256 235 296 238
-rect 460 270 500 275
-rect 460 238 464 270
-rect 464 238 496 270
-rect 496 238 500 270
-rect 460 235 500 238
-rect 664 270 704 275
-rect 664 238 668 270
-rect 668 238 700 270
-rect 700 238 704 270
-rect 664 235 704 238
-rect 1102 270 1142 275
-rect 1102 238 1106 270
-rect 1106 238 1138 270
-rect 1138 238 1142 270
-rect 1102 235 1142 238
-rect 1258 270 1298 275
-rect 1258 238 1262 270
-rect 1262 238 1294 270
-rect 1294 238 1298 270
-rect 1258 235 1298 238
+rect 799 651 839 655
+rect 799 619 803 651
+rect 803 619 835 651
+rect 835 619 839 651
+rect 799 615 839 619
+rect 697 573 737 577
+rect 697 541 701 573
+rect 701 541 733 573
+rect 733 541 737 573
+rect 697 537 737 541
+rect 1465 651 1505 655
+rect 1465 619 1469 651
+rect 1469 619 1501 651
+rect 1501 619 1505 651
+rect 1465 615 1505 619
+rect 1567 573 1607 577
+rect 1567 541 1571 573
+rect 1571 541 1603 573
+rect 1603 541 1607 573
+rect 1567 537 1607 541
+rect 646 270 686 275
+rect 646 238 650 270
+rect 650 238 682 270
+rect 682 238 686 270
+rect 646 235 686 238
+rect 1054 270 1094 275
+rect 1054 238 1058 270
+rect 1058 238 1090 270
+rect 1090 238 1094 270
+rect 1054 235 1094 238
+rect 1210 270 1250 275
+rect 1210 238 1214 270
+rect 1214 238 1246 270
+rect 1246 238 1250 270
+rect 1210 235 1250 238
+rect 1414 270 1454 275
+rect 1414 238 1418 270
+rect 1418 238 1450 270
+rect 1450 238 1454 270
+rect 1414 235 1454 238
+rect 1618 270 1658 275
+rect 1618 238 1622 270
+rect 1622 238 1654 270
+rect 1654 238 1658 270
+rect 1618 235 1658 238
 << metal2 >>
-rect 256 326 1298 366
-rect 256 275 296 326
-rect 256 226 296 235
-rect 460 275 500 284
-rect 460 180 500 235
-rect 664 275 704 326
-rect 664 226 704 235
-rect 1102 275 1142 284
-rect 1102 180 1142 235
-rect 1258 275 1298 326
-rect 1258 226 1298 235
-rect 460 140 1142 180
+rect 789 655 849 656
+rect 1455 655 1515 656
+rect 789 615 799 655
+rect 839 615 1465 655
+rect 1505 615 1515 655
+rect 789 614 849 615
+rect 1455 614 1515 615
+rect 687 577 747 578
+rect 687 537 697 577
+rect 737 572 747 577
+rect 1557 577 1617 578
+rect 1557 572 1567 577
+rect 737 537 1567 572
+rect 1607 537 1617 577
+rect 687 532 1617 537
+rect 1210 326 1658 366
+rect 646 275 686 284
+rect 646 180 686 235
+rect 1054 275 1094 284
+rect 1054 180 1094 235
+rect 1210 275 1250 326
+rect 1210 226 1250 235
+rect 1414 275 1454 284
+rect 1414 180 1454 235
+rect 1618 275 1658 326
+rect 1618 226 1658 235
+rect 646 140 1454 180
 << labels >>
-rlabel metal1 56 614 830 656 0 Q
+rlabel metal1 146 458 288 500 0 Q
 port 1 nsew signal output
-rlabel metal1 1570 614 2344 656 0 Q_N
+rlabel metal1 2016 458 2158 500 0 Q_N
 port 2 nsew signal output
-rlabel metal1 1829 458 1972 500 0 A
+rlabel metal1 436 458 578 500 0 A
 port 3 nsew signal input
-rlabel metal1 1612 458 1793 500 0 A_N
+rlabel metal1 1726 458 1868 500 0 A_N
 port 4 nsew signal input
-rlabel metal1 300 458 558 500 0 B
+rlabel metal1 746 614 799 656 0 B
 port 5 nsew signal input
-rlabel metal1 594 458 736 500 0 B_N
+rlabel metal1 1564 614 1706 656 0 B_N
 port 6 nsew signal input
-rlabel metal1 2040 458 2190 500 0 CLK
+rlabel metal1 450 536 593 578 0 CLK
 port 7 nsew signal input
-rlabel metal1 0 712 2400 800 0 VDD
+rlabel metal1 0 712 2304 800 0 VDD
 port 8 nsew power bidirectional
-rlabel metal1 0 -44 2400 44 0 VSS
+rlabel metal1 0 -44 2304 44 0 VSS
 port 9 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2400 756
+string FIXED_BBOX 0 0 2304 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y

@@ -5,7 +5,7 @@ source [file join $fisbox::root gen views.tcl]
 
 namespace eval sabl {
     # cell width in sites, and its centre line
-    variable sites 25
+    variable sites 24
     variable xc [expr {$sites * 0.48 / 2}]
 
     # NMOS band: top of every NMOS active, contact row and two tracks below it
@@ -14,19 +14,24 @@ namespace eval sabl {
     variable t0 {0.46 0.62}
     variable t1 {0.80 0.96}
 
-    # PMOS band: top of every PMOS active and its contact row
+    # PMOS band: top of the outer PMOS actives and their contact row, and the
+    # cross-coupled pair, lower to leave room for the EQ contact
     variable ptop 3.30
     variable pcont {3.05 3.21}
+    variable xtop 3.07
+    variable xcont {2.82 2.98}
 
     # gap band levels between the NMOS and the PMOS
     variable levels {A {1.56 1.72} B {1.90 2.11} C {2.29 2.50} D {2.68 2.89} E {3.07 3.28}}
 
-    # Metal2 lines of N1 and N2 and the Via1 row on the NMOS contacts
+    # Metal2 lines of N1, N2 and B_N, and the Via1 row on the NMOS contacts
     variable n1line {0.70 0.90}
     variable n2line {1.63 1.83}
+    variable bnline {2.66 2.86}
+    variable bline {3.075 3.275}
     variable viay 1.275
 
-    # CLK bridge under the NMOS actives
+    # CLK lane under the NMOS actives
     variable bridge {0.22 0.35}
 }
 
@@ -72,12 +77,16 @@ proc sabl::dcont {type rel y1 y2} {
     fisbox::rect $layer [x [expr {$rel - 0.08}]] $y1 [x [expr {$rel + 0.08}]] $y2
 }
 
-# Poly contact with its poly pad and Metal1 pad widened along x
-proc sabl::pcont {rel y1} {
+# Poly contact with its poly pad and a Metal1 pad widened along x, or along y
+proc sabl::pcont {rel y1 {along x}} {
     set y2 [expr {$y1 + 0.16}]
     fisbox::rect poly [x [expr {$rel - 0.15}]] [expr {$y1 - 0.07}] [x [expr {$rel + 0.15}]] [expr {$y2 + 0.07}]
     fisbox::rect pc [x [expr {$rel - 0.08}]] $y1 [x [expr {$rel + 0.08}]] $y2
-    fisbox::rect metal1 [x [expr {$rel - 0.13}]] $y1 [x [expr {$rel + 0.13}]] $y2
+    if {$along eq "x"} {
+        fisbox::rect metal1 [x [expr {$rel - 0.13}]] $y1 [x [expr {$rel + 0.13}]] $y2
+    } else {
+        fisbox::rect metal1 [x [expr {$rel - 0.08}]] [expr {$y1 - 0.05}] [x [expr {$rel + 0.08}]] [expr {$y2 + 0.05}]
+    }
 }
 
 # Metal1 rectangle in relative x
@@ -95,10 +104,16 @@ proc sabl::strap {rel y1 y2} {
     m1 [expr {$rel - 0.08}] $y1 [expr {$rel + 0.08}] $y2
 }
 
-# Via1 on an NMOS contact column, with its Metal1 pad and a Metal2 stub to a line
+# Via1 on an NMOS contact column, with its Metal1 pad and a Metal2 stub to a line;
+# the pad is wide under the sense amplifier, and narrower beside the DPDN gates,
+# where it runs up the contact column instead
 proc sabl::via {rel line} {
     variable viay
-    m1 [expr {$rel - 0.215}] [expr {$viay - 0.105}] [expr {$rel + 0.215}] [expr {$viay + 0.105}]
+    if {abs($rel) < 1.0} {
+        m1 [expr {$rel - 0.215}] [expr {$viay - 0.105}] [expr {$rel + 0.215}] [expr {$viay + 0.105}]
+    } else {
+        m1 [expr {$rel - 0.145}] [expr {$viay - 0.105}] [expr {$rel + 0.145}] [expr {$viay + 0.215}]
+    }
     fisbox::rect via1 [x [expr {$rel - 0.10}]] [expr {$viay - 0.10}] [x [expr {$rel + 0.10}]] [expr {$viay + 0.10}]
     lassign $line y1 y2
     set low [expr {min($y1, $viay - 0.145)}]
@@ -132,17 +147,22 @@ proc sabl::widths_checked {cell path} {
     return $widths
 }
 
-# Draw one gate; tops gives the nets of the DPDN top drains d0, d2 and d4
+# Draw one gate; tops gives the nets of the outer DPDN drains c1, c3 of the XA
+# side and c1, c3 of the XB side
 proc sabl::draw {cell tops} {
     variable sites
     variable ntop
     variable ptop
+    variable xtop
     variable t0
     variable t1
     variable t2
     variable pcont
+    variable xcont
     variable n1line
     variable n2line
+    variable bnline
+    variable bline
     variable bridge
 
     set w [widths_checked $cell [file join $fisbox::root cells $cell.tcl]]
@@ -158,29 +178,19 @@ proc sabl::draw {cell tops} {
     set wfoot [expr {[dict get $w MN_FOOT] / 2.0}]
     set wqn [dict get $w MN_Q]
     set wd [dict get $w MN_A]
+    lassign [level A] ya1 ya2
+    lassign [level B] yb1 yb2
+    lassign [level C] yc1 yc2
+    lassign [level D] yd1 yd2
+    lassign [level E] ye1 ye2
 
-    # PMOS pull-up, mirrored about the centre line
-    strip p $ptop {-1.98 -1.47 -0.90 0 0.90 1.47 1.98} \
-        [list $wqp $wpre $wxp $wxp $wpre $wqp]
-    foreach rel {-1.98 -1.47 -0.90 0 0.90 1.47 1.98} {
-        dcont p $rel {*}$pcont
-    }
-    foreach rel {-1.725 1.725} {
-        gate $rel 1.83 [expr {$ptop + 0.18}]
-    }
-
-    # precharge gates run down to the CLK bridge
-    foreach rel {-1.185 1.185} {
-        gate $rel [lindex $bridge 0] [expr {$ptop + 0.18}]
+    # cross-coupled PMOS
+    strip p $xtop {-0.90 0 0.90} [list $wxp $wxp]
+    foreach rel {-0.90 0 0.90} {
+        dcont p $rel {*}$xcont
     }
 
-    # VDD contacts to the rail, EQ gate tied on the centre contact
-    foreach rel {-1.47 1.47} {
-        strap $rel [expr {[lindex $pcont 0] - 0.05}] 3.78
-    }
-    strap 0 2.44 3.78
-
-    # sense amplifier NMOS under the pull-up
+    # sense amplifier NMOS under it
     strip n $ntop {-0.90 -0.39 0.39 0.90} [list $wxn $weq $wxn]
     foreach rel {-0.90 -0.39 0.39 0.90} {
         dcont n $rel {*}$t2
@@ -188,164 +198,227 @@ proc sabl::draw {cell tops} {
 
     # cross-coupled gates shared by NMOS and PMOS
     foreach rel {-0.645 0.645} {
-        gate $rel [expr {$ntop - $wxn - 0.18}] [expr {$ptop + 0.18}]
+        gate $rel [expr {$ntop - $wxn - 0.18}] [expr {$xtop + 0.18}]
     }
-    gate 0 [expr {$ntop - $weq - 0.18}] 2.72
-    pcont 0 2.49
+
+    # EQ gate tied to the centre VDD contact
+    gate 0 [expr {$ntop - $weq - 0.18}] 2.58
+    pcont 0 2.35
+    strap 0 2.35 3.78
 
     # OUT and OUT_N walls from the NMOS drains to the PMOS drains
-    strap -0.90 [expr {[lindex $t2 0] - 0.05}] [expr {[lindex $pcont 1] + 0.05}]
-    strap 0.90 [expr {[lindex $t2 0] - 0.05}] [expr {[lindex $pcont 1] + 0.05}]
+    strap -0.90 [expr {[lindex $t2 0] - 0.05}] [expr {[lindex $xcont 1] + 0.05}]
+    strap 0.90 [expr {[lindex $t2 0] - 0.05}] [expr {[lindex $xcont 1] + 0.05}]
 
     # X1 gate to OUT_N on level A, X2 gate to OUT on level B
-    lassign [level A] ya1 ya2
-    lassign [level B] yb1 yb2
     fisbox::rect poly [x -0.645] [expr {$ya1 - 0.07}] [x -0.25] [expr {$ya2 + 0.07}]
     pcont -0.40 $ya1
     m1 -0.53 $ya1 0.98 $ya2
     fisbox::rect poly [x 0.25] [expr {$yb1 - 0.07}] [x 0.645] [expr {$yb1 + 0.23}]
     pcont 0.40 $yb1
 
-    # OUT line on level B from X2 to the inverters on the left
-    m1 -5.35 $yb1 0.53 [expr {$yb1 + 0.16}]
+    # OUT on level B from X2 out to the left inverter, OUT_N from its wall to the right one
+    m1 -4.50 $yb1 0.53 [expr {$yb1 + 0.16}]
+    m1 0.82 $yb1 4.50 [expr {$yb1 + 0.16}]
 
-    # OUT_N line on level B from its wall to the inverters on the right
-    lassign [level C] yc1 yc2
-    m1 0.82 $yb1 5.35 [expr {$yb1 + 0.16}]
-
-    # inverter PMOS gates, contacts on the OUT and OUT_N lines
-    pcont -1.725 $yb1
-    pcont 1.725 $yb1
-
-    # DPDN tops: d0 B d1 B_N d2 B d3 B_N d4
-    set pcols {-4.62 -4.11 -3.60 -3.09 -2.58}
-    set pgates {-4.365 -3.855 -3.345 -2.835}
-    strip n $ntop $pcols [list $wd $wd $wd $wd]
-    foreach rel $pcols {
-        dcont n $rel {*}$t2
+    # both halves, the XA side on the left and the XB side on the right
+    foreach side {-1 1} {
+        half $side $w
     }
 
-    # A pair: XB' A_N COM A XA'
-    set acols {2.58 3.09 3.60}
-    strip n $ntop {2.58 3.09 3.60} [list $wd $wd]
-    foreach rel $acols {
-        dcont n $rel {*}$t2
+    # CLK lane under the NMOS from one footer finger to the other
+    fisbox::rect poly [x -4.25] [lindex $bridge 0] [x 4.25] [lindex $bridge 1]
+
+    # XA and XB jumpers on T1, COM across the cell on T0
+    foreach side {-1 1} {
+        mirror $side strap 1.92 [lindex $t1 0] [expr {[lindex $t2 1] + 0.05}]
+        mirror $side strap 3.42 [lindex $t1 0] [expr {[lindex $t2 1] + 0.05}]
+        mirror $side m1 1.84 [lindex $t1 0] 3.50 [lindex $t1 1]
+        mirror $side strap 3.93 [lindex $t0 0] [expr {[lindex $t2 1] + 0.05}]
     }
+    m1 -4.01 [lindex $t0 0] 4.01 [lindex $t0 1]
 
-    # footer fingers and the right inverter: VSS CLK COM CLK VSS OUT_N Q_N
-    set fcols {4.11 4.62 5.13 5.64}
-    strip n $ntop $fcols [list $wfoot $wfoot $wqn]
-    foreach rel $fcols {
-        dcont n $rel {*}$t2
+    # N1 and N2 from the sense amplifier to the DPDN drains: the inner drain of
+    # the XA side on T1, the rest on Metal2, the longer line below the via row
+    lassign $tops a1 a3 b1 b3
+    set core [dict create N1 -0.39 N2 0.39]
+    set inner [dict get $core $a1]
+    strap $inner [lindex $t1 0] [lindex $t2 1]
+    xpad $inner {*}$t2
+    strap -1.41 [lindex $t1 0] [expr {[lindex $t2 1] + 0.05}]
+    m1 [expr {min(-1.41, $inner) - 0.08}] [lindex $t1 0] [expr {max(-1.41, $inner) + 0.08}] [lindex $t1 1]
+    set columns [dict create N1 {} N2 {}]
+    foreach net [list $a3 $b1 $b3] rel {-2.43 1.41 2.43} {
+        dict lappend columns $net $rel
     }
-
-    # left inverter: Q OUT VSS
-    strip n $ntop {-5.64 -5.13} [list $wqn]
-    dcont n -5.64 {*}$t2
-    dcont n -5.13 {*}$t2
-
-    # NMOS gates with their bottom end caps
-    foreach rel $pgates {
-        gate $rel [expr {$ntop - $wd - 0.18}] [expr {$ntop + 0.18}]
-    }
-    foreach rel {2.835 3.345} {
-        gate $rel [expr {$ntop - $wd - 0.18}] [expr {$ntop + 0.18}]
-    }
-    foreach rel {4.365 4.875} {
-        gate $rel [lindex $bridge 0] [expr {$ntop + 0.18}]
-    }
-    foreach rel {-5.385 5.385} {
-        gate $rel [expr {$ntop - $wqn - 0.18}] [expr {$ntop + 0.18}]
-    }
-
-    # CLK bridge from PRE1 to the footer
-    lassign $bridge yb yt
-    fisbox::rect poly [x -1.25] $yb [x 4.94] $yt
-
-    # VSS straps to the rail
-    foreach rel {-5.13 5.13} {
-        strap $rel -0.22 [expr {[lindex $t2 1] + 0.05}]
-    }
-    strap 4.11 -0.22 [lindex $t2 1]
-    xpad 4.11 {*}$t2
-
-    # XA on T0 from d1 to XA', XB on T1 from d3 to XB'
-    strap -4.11 [lindex $t0 0] [expr {[lindex $t2 1] + 0.05}]
-    strap 3.60 [lindex $t0 0] [lindex $t2 1]
-    xpad 3.60 {*}$t2
-    m1 -4.19 [lindex $t0 0] 3.68 [lindex $t0 1]
-    strap -3.09 [lindex $t1 0] [expr {[lindex $t2 1] + 0.05}]
-    strap 2.58 [lindex $t1 0] [expr {[lindex $t2 1] + 0.05}]
-    m1 -3.17 [lindex $t1 0] 2.66 [lindex $t1 1]
-
-    # COM from the A pair up to level A and down to the footer
-    strap 3.09 [expr {[lindex $t2 0] - 0.05}] $ya2
-    strap 4.62 [expr {[lindex $t2 0] - 0.05}] $ya2
-    m1 3.01 $ya1 4.70 $ya2
-
-    # N1 and N2 on Metal2 from the sense amplifier to the DPDN tops
-    lassign $tops d0 d2 d4
-    set columns [dict create N1 {-0.39} N2 {0.39}]
-    dict lappend columns $d0 -4.62
-    dict lappend columns $d2 -3.60
-    dict lappend columns $d4 -2.58
-    foreach net {N1 N2} line [list $n1line $n2line] {
+    set lines {}
+    foreach net {N1 N2} {
         set xs [dict get $columns $net]
+        if {[llength $xs]} {
+            lappend lines [expr {[llength $xs] + 1}] $net [linsert $xs 0 [dict get $core $net]]
+        }
+    }
+    set lines [lsort -stride 3 -integer -decreasing $lines]
+    foreach {count net xs} $lines line [list $n1line $n2line] {
+        if {$net eq ""} {
+            break
+        }
         foreach rel $xs {
             via $rel $line
         }
         m2line $line [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
 
-    # Q and Q_N on level E beside the VDD rail, away from OUT and OUT_N
-    lassign [level D] yd1 yd2
-    lassign [level E] ye1 ye2
-    foreach rel {-1.98 1.98} {
-        xpad $rel [expr {[lindex $pcont 0] - 0.05}] [expr {[lindex $pcont 1] + 0.05}]
-    }
-    m1 -5.72 $ye1 -1.85 $ye2
-    m1 1.85 $ye1 5.72 $ye2
-    strap -5.64 [expr {[lindex $t2 0] - 0.05}] $ye2
-    strap 5.64 [expr {[lindex $t2 0] - 0.05}] $ye2
-
-    # inverter NMOS gates on the OUT and OUT_N lines
-    gate -5.385 $ntop [expr {$yb1 + 0.23}]
-    pcont -5.22 $yb1
-    gate 5.385 $ntop [expr {$yb1 + 0.23}]
-    pcont 5.22 $yb1
-
-    # B on level C over g1 and g3; B_N joined under the DPDN, its bar beside
-    # the B bar, so that level D stays empty under Q
-    foreach rel {-4.365 -3.345} {
-        gate $rel $ntop [expr {$yc1 + 0.23}]
-        pcont $rel [expr {$yc1 + 0.025}]
-    }
-    m1 -4.50 $yc1 -3.21 $yc2
-    foreach rel {-3.855 -2.835} {
-        gate $rel [lindex $bridge 0] [expr {$ntop - $wd}]
-    }
-    fisbox::rect poly [x -3.92] [lindex $bridge 0] [x -2.77] [lindex $bridge 1]
-    gate -2.835 $ntop [expr {$yc1 + 0.23}]
-    pcont -2.835 [expr {$yc1 + 0.025}]
-    m1 -3.03 $yc1 -2.32 $yc2
-
-    # A_N, A and CLK on level C, with equal poly on the A pair
-    foreach rel {2.835 3.345 4.365} {
-        gate $rel $ntop [expr {$yc1 + 0.23}]
-        pcont $rel [expr {$yc1 + 0.025}]
-    }
-    m1 2.06 $yc1 2.965 $yc2
-    m1 3.145 $yc1 3.86 $yc2
-    m1 4.20 $yc1 4.95 $yc2
+    # B and B_N on Metal2 between their two gates
+    m2line $bnline -2.175 2.175
+    m2line $bline -1.665 1.665
 
     # ports in the schematic's order
-    fisbox::pin Q metal1 [x -5.72] $ye1 [x -1.85] $ye2 output
-    fisbox::pin Q_N metal1 [x 1.85] $ye1 [x 5.72] $ye2 output
-    fisbox::pin A metal1 [x 3.145] $yc1 [x 3.86] $yc2 input
-    fisbox::pin A_N metal1 [x 2.06] $yc1 [x 2.965] $yc2 input
-    fisbox::pin B metal1 [x -4.50] $yc1 [x -3.21] $yc2 input
-    fisbox::pin B_N metal1 [x -3.03] $yc1 [x -2.32] $yc2 input
-    fisbox::pin CLK metal1 [x 4.20] $yc1 [x 4.95] $yc2 input
+    fisbox::pin Q metal1 [x -5.03] $yc1 [x -4.32] $yc2 output
+    fisbox::pin Q_N metal1 [x 4.32] $yc1 [x 5.03] $yc2 output
+    fisbox::pin A metal1 [x -3.58] $yc1 [x -2.87] $yc2 input
+    fisbox::pin A_N metal1 [x 2.87] $yc1 [x 3.58] $yc2 input
+    fisbox::pin B metal1 [x -2.03] $ye1 [x -1.30] $ye2 input
+    fisbox::pin B_N metal1 [x 2.06] $ye1 [x 2.77] $ye2 input
+    fisbox::pin CLK metal1 [x -3.51] $yd1 [x -2.795] $yd2 input
 
     fisbox::finish
+}
+
+# Call a drawing procedure with its first x argument mirrored to one side
+proc sabl::mirror {side command args} {
+    switch -- $command {
+        strap - pcont - xpad - gate {
+            set args [lreplace $args 0 0 [expr {$side * [lindex $args 0]}]]
+        }
+        m1 {
+            lassign $args x1 y1 x2 y2
+            set a [expr {$side * $x1}]
+            set b [expr {$side * $x2}]
+            set args [list [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2]
+        }
+        poly {
+            lassign $args x1 y1 x2 y2
+            set a [expr {$side * $x1}]
+            set b [expr {$side * $x2}]
+            fisbox::rect poly [x [expr {min($a, $b)}]] $y1 [x [expr {max($a, $b)}]] $y2
+            return
+        }
+        default {
+            error "mirror: unknown command $command"
+        }
+    }
+    $command {*}$args
+}
+
+# One half of the gate: its DPDN side, A device, footer finger, inverter and pins
+proc sabl::half {side w} {
+    variable ntop
+    variable ptop
+    variable t2
+    variable pcont
+    variable bridge
+
+    set wpre [dict get $w MP_PRE1]
+    set wqp [dict get $w MP_Q]
+    set wfoot [expr {[dict get $w MN_FOOT] / 2.0}]
+    set wqn [dict get $w MN_Q]
+    set wd [dict get $w MN_A]
+    lassign [level B] yb1 yb2
+    lassign [level C] yc1 yc2
+    lassign [level D] yd1 yd2
+    lassign [level E] ye1 ye2
+
+    # DPDN side: c1 [B] X [B_N] c3
+    set dcols [lmap rel {1.41 1.92 2.43} {expr {$side * $rel}}]
+    strip n $ntop [lsort -real $dcols] [list $wd $wd]
+    foreach rel $dcols {
+        dcont n $rel {*}$t2
+    }
+
+    # X', A, COM, footer finger, VSS, inverter and Q
+    set ocols [lmap rel {3.42 3.93 4.44 4.95} {expr {$side * $rel}}]
+    set owidths [list $wd $wfoot $wqn]
+    if {$side < 0} {
+        set owidths [lreverse $owidths]
+    }
+    strip n $ntop [lsort -real $ocols] $owidths
+    foreach rel $ocols {
+        dcont n $rel {*}$t2
+    }
+
+    # precharge and inverter PMOS above the footer finger and the inverter
+    set pcols [lmap rel {3.93 4.44 4.95} {expr {$side * $rel}}]
+    set pwidths [list $wpre $wqp]
+    if {$side < 0} {
+        set pwidths [lreverse $pwidths]
+    }
+    strip p $ptop [lsort -real $pcols] $pwidths
+    foreach rel $pcols {
+        dcont p $rel {*}$pcont
+    }
+    mirror $side strap 4.44 [expr {[lindex $pcont 0] - 0.05}] 3.78
+
+    # DPDN and A gates
+    foreach rel {1.665 2.175 3.675} {
+        mirror $side gate $rel [expr {$ntop - $wd - 0.18}] [expr {$ntop + 0.18}]
+    }
+
+    # footer finger and precharge share one poly down to the CLK lane
+    mirror $side gate 4.185 [lindex $bridge 0] [expr {$ptop + 0.18}]
+
+    # inverter NMOS and PMOS share one poly, tapped for OUT on level B
+    mirror $side gate 4.695 [expr {$ntop - $wqn - 0.18}] [expr {$ptop + 0.18}]
+    mirror $side poly 4.43 [expr {$yb1 - 0.07}] 4.76 [expr {$yb1 + 0.23}]
+    mirror $side pcont 4.58 $yb1 y
+
+    # VSS to the rail, Q between the inverter drains, the precharge drain to OUT
+    mirror $side strap 4.44 -0.22 [expr {[lindex $t2 1] + 0.05}]
+    mirror $side strap 4.95 [expr {[lindex $t2 0] - 0.05}] [expr {[lindex $pcont 1] + 0.05}]
+    mirror $side strap 3.93 $yb1 [expr {[lindex $pcont 1] + 0.05}]
+    mirror $side m1 4.32 $yc1 5.03 $yc2
+
+    # B: a contact with its Via1 to the Metal2 line on level E; its pin bar is
+    # on level E of the left half, B_N's on level E of the right half
+    mirror $side gate 1.665 $ntop [expr {$ye1 + 0.255}]
+    mirror $side pcont 1.665 [expr {$ye1 + 0.025}]
+    linevia [expr {$side * 1.665}] E $::sabl::bline
+    if {$side < 0} {
+        mirror $side m1 1.30 $ye1 2.03 $ye2
+    }
+
+    # B_N: a contact with its Via1 to the Metal2 line, on level D
+    mirror $side gate 2.175 $ntop [expr {$yd1 + 0.23}]
+    mirror $side pcont 2.175 [expr {$yd1 + 0.025}]
+    linevia [expr {$side * 2.175}] D $::sabl::bnline
+    if {$side > 0} {
+        mirror $side gate 2.175 $ntop [expr {$ye1 + 0.255}]
+        mirror $side poly 2.025 [expr {$yd1 + 0.025}] 2.325 [expr {$ye1 + 0.025}]
+        mirror $side poly 2.175 [expr {$ye1 - 0.045}] 2.45 [expr {$ye1 + 0.255}]
+        mirror $side pcont 2.30 [expr {$ye1 + 0.025}]
+        mirror $side m1 2.06 $ye1 2.77 $ye2
+    }
+
+    # A or A_N on level C through a short poly stub
+    mirror $side gate 3.675 $ntop [expr {$yc1 + 0.23}]
+    mirror $side poly 3.30 [expr {$yc1 - 0.045}] 3.74 [expr {$yc1 + 0.255}]
+    mirror $side pcont 3.45 [expr {$yc1 + 0.025}]
+    mirror $side m1 2.87 $yc1 3.58 $yc2
+
+    # CLK tapped from the lane between the DPDN side and the A device, on level D
+    mirror $side gate 2.925 [lindex $bridge 0] [expr {$yd1 + 0.23}]
+    mirror $side pcont 2.925 [expr {$yd1 + 0.025}]
+    mirror $side m1 2.795 $yd1 3.51 $yd2
+}
+
+# Via1 from a contact bar on a gap level to a Metal2 line
+proc sabl::linevia {rel name line} {
+    lassign [level $name] y1 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    fisbox::rect via1 [x [expr {$rel - 0.10}]] [expr {$y - 0.10}] [x [expr {$rel + 0.10}]] [expr {$y + 0.10}]
+    lassign $line y1 y2
+    set low [expr {min($y1, $y - 0.105)}]
+    set high [expr {max($y2, $y + 0.105)}]
+    fisbox::rect metal2 [x [expr {$rel - 0.15}]] $low [x [expr {$rel + 0.15}]] $high
+    m1 [expr {$rel - 0.215}] [expr {$y - 0.105}] [expr {$rel + 0.215}] [expr {$y + 0.105}]
 }
