@@ -89,7 +89,7 @@ First review
      - high
      - The tap sits between the AND and the XOR; the block uses its own
        TAPCELL_TCL.
-     - The floorplan budget (11.8 um from the tap); signoff ``drc`` places
+     - The floorplan budget (10.9 um from the tap); signoff ``drc`` places
        every row cell between taps. The macro and block are not built.
    * - 10
      - Only nets labelled in the macro's top cell keep their names under a
@@ -140,15 +140,17 @@ Second review
        coupling to one other net differs from its partner's although the
        totals match.
      - medium
-     - Fixed in the gates. The first drawing gave 0.62 fF (Q_N to
-       ``OUT_N``). ``OUT`` and ``OUT_N`` now run on the same level, ``Q`` and
-       ``Q_N`` run beside the VDD rail with no wire under them, and the two
-       ``B_N`` gates are joined under the DPDN. The rule is that each rail's
-       coupling to any one net differs from its partner's by at most 0.2 fF,
-       and so does its total.
+     - Held within the rule in the gates. The first drawing gave 0.62 fF
+       (Q_N to ``OUT_N``). In the 24-site gates each output inverter sits in
+       its own mirrored half, and ``B`` and ``B_N`` each join their two halves
+       on a Metal2 line of their own over the centre. The rule is that each
+       rail's coupling to any one net differs from its partner's by at most
+       0.2 fF, and so does its total. The case itself remains in the
+       mirrored gate: ``Q`` to ``OUT`` is the worst coupling difference,
+       0.191 fF, close to the rule.
      - ``tests/leaf.test`` holds both gates to 0.2 fF;
-       ``benches/rails_cells.txt`` (``make rails``) gives 0.157 fF and
-       0.036 fF.
+       ``benches/rails_cells.txt`` (``make rails``, commit 802302b) gives
+       0.191 fF coupling and 0.149 fF total (XOR, B/B_N).
    * - 4
      - The evaluation row states no input arrival or output load.
      - medium
@@ -167,9 +169,13 @@ Second review
 Review of the drawn gates
 -------------------------
 
-A reviewer with no part in the layout simulated the gates extracted by
-``signoff extract`` (tt and ss) and checked the floorplan budget against the
-LEF views.
+A reviewer with no part in the layout simulated the 25-site gates extracted
+by ``signoff extract`` (tt and ss) and checked the floorplan budget against
+the LEF views. The gates were then redrawn as 24-site gates of two mirrored
+halves (commit 802302b, see the user guide), and the reviewer's simulations
+were run again on their extraction. These simulations are the reviewer's own
+decks and are not committed; the figures below name the layout they were
+run on.
 
 .. list-table::
    :header-rows: 1
@@ -181,48 +187,61 @@ LEF views.
      - Fix, or reason for none
      - Covered by
    * - 1
-     - B pair at the CLK rise, A pair 0.25 or 0.5 ns later: the extracted AND
-       with A = 0, B = 1 raises Q, and the XOR with A = 0, B = 0 raises Q, at
-       ss and tt. The schematic is right in every case. ``xa`` carries
-       3.18 fF (``xb`` 2.17 fF) against 1.13 fF on ``n1``, because the wires
-       from the DPDN tops to the A pair cross the whole cell on Metal1; when
-       B arrives first, ``n1`` shares its charge with ``xa`` and the sense
-       amplifier resolves before A. Removing the 2.75 fF of ``xa`` wiring
-       alone made every arc right.
+     - B pair at the CLK rise, A pair 0.25 or 0.5 ns later: the extracted
+       25-site AND with A = 0, B = 1 raises Q, and the XOR with A = 0,
+       B = 0 raises Q, at ss and tt. The schematic is right in every case.
+       ``xa`` carries 3.18 fF (``xb`` 2.17 fF) against 1.13 fF on ``n1``,
+       because the wires from the DPDN tops to the A pair cross the whole
+       cell on Metal1; when B arrives first, ``n1`` shares its charge with
+       ``xa`` and the sense amplifier resolves before A. Removing the
+       2.75 fF of ``xa`` wiring alone made every arc right.
      - critical
-     - Still open: the DPDN must be redrawn so that ``xa`` and ``xb`` stay
-       local to their three transistors and equal. The gates must not be
-       tiled into the macro before that.
-     - ``review:late_a_arrival``; no bench covers late inputs yet.
+     - Fixed by the redraw: each DPDN cluster reaches its A device over a
+       1.7 um jumper. On commit 802302b ``xa`` and ``xb`` carry 0.746 and
+       0.734 fF (AND), and the reviewer's late-input cases (A or B late by
+       0.25 and 0.5 ns at ss, 0.5 ns at tt, all four inputs, both gates)
+       give the right rail every time, the other rail staying below
+       0.032 V.
+     - The reviewer's decks on commit 802302b, not committed; the timing
+       bench that is to drive late inputs is ``bench:timing`` (not built).
    * - 2
      - Supply charge of one extracted gate over its four inputs, whole
        cycles, 5 ps step: spread 14.9 % (AND) and 22.7 % (XOR) at ss, 13.1 %
        and 16.7 % at tt, against 1.9 % and 0.31 % for the schematic, and the
        charge depends on the previous input.
      - critical
-     - Still open, with the same cause as row 1 and the unequal ``OUT``
-       and ``OUT_N`` of row 4.
+     - Reduced, still open. On commit 802302b the spread is 3.1 to 3.5 %
+       (AND) and 3.8 to 4.3 % (XOR) at ss, 2.9 to 3.1 % and 3.6 to 3.9 % at
+       tt, with the A or the B pair driven; the schematic gives 1.8 to
+       1.9 % and 0.3 %. The previous input moves a cycle's charge by up to
+       0.81 % (schematic 0.31 %). The cause in the redrawn gates is not
+       found yet.
      - ``review:gate_charge``; the charge bench is not built.
    * - 3
      - The sizing chain with the extracted gates takes 1.662 ns at ss (late
        inputs on pin B), against 1.432 ns for the schematic.
      - high
-     - Still open: over 1.6 ns before any wire; expected to shrink with
-       row 1's fix, to be measured again.
+     - Still open. Not measured again on the 24-site gates; there, one
+       extracted gate with a late input takes at most 314 ps at ss from the
+       input to its output (AND, A late, A = 0, B = 1), against 243 ps for
+       the schematic and 380 ps for the 25-site gate.
      - ``review:extracted_chain``.
    * - 4
      - ``OUT`` has 2.14 fF and ``OUT_N`` 2.54 fF (``OUT_N`` couples 0.38 fF
        to ``com`` and 0.27 fF to CLK); ``n1`` and ``n2`` differ by 0.15 fF
        (AND) and 0.35 fF (XOR).
      - medium
-     - Still open; the user guide no longer calls ``OUT`` and ``OUT_N``
-       balanced.
-     - ``review:gate_charge``.
+     - Reduced, still open. On commit 802302b ``OUT`` and ``OUT_N`` carry
+       2.047 and 2.158 fF (AND), 2.069 and 2.232 fF (XOR); ``n1`` and
+       ``n2`` differ by 0.63 fF (AND: one DPDN top against three) and
+       0.43 fF (XOR).
+     - ``review:gate_charge``; the figures are from ``benches/rails.tcl`` on
+       the pairs ``xa/xb n1/n2 out/out_n`` of the extracted gates.
    * - 5
      - The channel budget left out the four pairs T1 to T4 from each AND to
        its XOR.
      - medium
-     - Fixed in the floorplan budget: 117 um2 more.
+     - Fixed in the floorplan budget: 117 um2 more (25-site gates).
      - The floorplan budget page.
    * - 6
      - A free track between two pairs still couples 1.53 fF over 25 um
@@ -237,11 +256,22 @@ LEF views.
        only from the channel above the Metal2 obstruction.
      - low
      - Noted in the budget; the macro's own layout must match the detours
-       and orient its slices.
+       and orient its slices. In the 24-site gates ``Q`` and ``Q_N`` are
+       still at opposite ends, and only ``B`` is reached from one channel
+       alone.
      - ``cell:fisbox_sbox4``.
 
-Cases the reviewer worked with no fault: start-up from power-up with CLK low
-or high (no stuck or doubly high output after the first precharge); the CLK
-poly line (568 and 441 ohm to the two precharge transistors, 0.06 ps of skew,
-precharge done within 232 ps of a 2 ns half-period at ss); the arithmetic and
-tap distances of the floorplan budget; pin spots and CLK antenna area.
+Cases the reviewer worked with no fault on the 25-site gates: start-up from
+power-up with CLK low or high (no stuck or doubly high output after the first
+precharge); the CLK poly line (568 and 441 ohm to the two precharge
+transistors, 0.06 ps of skew, precharge done within 232 ps of a 2 ns
+half-period at ss); the arithmetic and tap distances of the floorplan budget;
+pin spots and CLK antenna area. On the 24-site gates only the start-up case
+was run again (see below); the CLK poly line was not. In the 24-site gates
+the two halves' CLK contacts are joined only by the poly lane under the
+NMOS, 8.5 um long.
+
+Start-up on the extracted 24-site gates of commit 802302b, ss, a 1 ns VDD
+ramp, a chain of three gates, with CLK low or high at power-up: no output
+is stuck or doubly high; with CLK high the outputs stay below 0.07 V until
+the first precharge, and every evaluation after it gives the right rail.

@@ -13,24 +13,24 @@ Cell widths
 The widths come from the committed LEF views (``lef/*.lef``), which
 ``make build`` writes from the layouts. All cells are 3.78 um high.
 
-==================  ===========  =====  ==============================
-Cell                Width (um)   Sites  Source
-==================  ===========  =====  ==============================
-``fisbox_and2_1``   12.00        25     drawn
-``fisbox_xor2_1``   12.00        25     drawn, same placement
-``fisbox_tap_1``    0.96         2      drawn
-``fisbox_fill_1``   0.48         1      drawn
-``fisbox_clkbuf_4`` 3.84 (est.)  8      not drawn; two inverters sized
-                                        for the CLK load of eight gates
-==================  ===========  =====  ==============================
+===================  ===========  =====  ==============================
+Cell                 Width (um)   Sites  Source
+===================  ===========  =====  ==============================
+``fisbox_and2_1``    11.52        24     drawn
+``fisbox_xor2_1``    11.52        24     drawn, same placement
+``fisbox_tap_1``     0.96         2      drawn
+``fisbox_fill_1``    0.48         1      drawn
+``fisbox_clkbuf_4``  3.84 (est.)  8      not drawn; two inverters sized
+                                         for the CLK load of eight gates
+===================  ===========  =====  ==============================
 
-A slice is ``AND, tap, XOR``, 24.96 um wide. The slice that holds the clock
-driver is 28.80 um wide, and the other three are filled to the same width with
+A slice is ``AND, tap, XOR``, 24.00 um wide. The slice that holds the clock
+driver is 27.84 um wide, and the other three are filled to the same width with
 ``fisbox_fill_1`` so that the slices are pitch-matched.
 
 The tap sits between the AND and the XOR of every slice. The farthest NMOS
-active of a gate is 0.21 um from its outer edge, so it lies 11.8 um from the
-tap. The clock driver at the end of its slice lies at most about 16 um from
+active of a gate is 0.66 um from its outer edge, so it lies 10.9 um from the
+tap. The clock driver at the end of its slice lies at most about 15.4 um from
 the tap. Both are within the 20 um of the SG13G2 layout rules, rules LU.a and
 LU.b.
 
@@ -41,14 +41,16 @@ The architecture leaves two forms open: abutted slices that share rails, with
 every rail pair on Metal2 over the cells, or slices separated by Metal1
 routing channels that do not share rails.
 
-The gates carry Metal2 of their own. ``N1`` and ``N2`` run on two short
-Metal2 lines from the sense amplifier to the tops of the pull-down network,
-within x = 1.28 to 6.49 um and y = 0.70 to 1.83 um of each gate (the OBS of
-the LEF view). A Metal2 pair running along a slice would have to pass over
-these lines in every gate, and a pair crossing a slice on Metal2 needs the
-same layer to turn. Over the gates, Metal2 is free only in the right part of
-each gate (x above 6.7 um) and above y = 2.04 um, where the pins also need
-their Via1.
+The gates carry Metal2 of their own, all of it within x = 3.2 to 8.3 um of
+each gate. The ``N1`` and ``N2`` lines from the sense amplifier to the tops
+of the pull-down network lie within y = 0.70 to 1.83 um (the OBS of the LEF
+view), and the lines that join the two halves of ``B_N`` (y = 2.66 to
+2.89 um) and of ``B`` (y = 3.07 to 3.28 um) are part of those pins. A Metal2
+pair running along a slice would have to pass over these lines in every
+gate, and a pair crossing a slice on Metal2 needs the same layer to turn.
+Over the gates, Metal2 is free in the outer 3.2 um of each side, between
+y = 1.83 and 2.66 um, and above y = 3.28 um, where the pins also need their
+Via1.
 
 The macro therefore uses **Metal1 channels between the slices**. Each slice
 keeps its own VDD and VSS rails, the pairs run horizontally on Metal1 in the
@@ -58,9 +60,10 @@ channel. Metal3 and above stay free.
 
 ``Q`` and ``Q_N`` sit at opposite ends of each gate, so a mirrored pair from
 an AND to its XOR needs a matching detour on one rail, and the budget holds no
-extra track for it. Metal2 above y = 2.04 um is free along the whole gate
-(about four tracks), far fewer than the pairs need, and ``B`` and ``Q`` are
-reached only from the channel on the side away from the gate's Metal2, which
+extra track for it. Metal2 along the whole gate is free only between the
+lines (about two tracks) and above them, far fewer than the pairs need. Every
+pin but ``B`` lies in the free outer parts and can be reached on Metal2 from
+either channel; ``B`` is reached only from the channel above the gate, which
 fixes the orientation of each slice.
 
 Channel budget
@@ -97,16 +100,16 @@ Area
 =========================  ============================  ===========
 Part                       Size                          Area (um2)
 =========================  ============================  ===========
-Four slices                28.80 x 3.78 each             435
-Three channels             28.80 x 17.6                  507
+Four slices                27.84 x 3.78 each             421
+Three channels             27.84 x 17.6                  490
 Input and output columns   2 x 5.0 x 32.7                327
-Macro                      38.8 x 32.7                   about 1270
+Macro                      37.8 x 32.7                   about 1240
 =========================  ============================  ===========
 
-The budget is about 1270 um2, two and a half times the 500 um2 of the first
-plan. The gates
-are 12 um wide because the cell keeps a mirror-symmetric pull-up at its centre
-and draws the 1.88 um footer in two fingers (see the sizing page), and the
+The budget is about 1240 um2, two and a half times the 500 um2 of the first
+plan. The gates are 11.52 um wide because each is drawn as two mirrored
+halves around its sense amplifier, with one finger of the 1.88 um footer in
+each half (see the sizing page), and the
 channels cost as much as the slices. The area goal of the macro is set from
 this budget once the macro is drawn and measured; until then it is the open
 item ``goal:sbox4_area`` of ``signoff/pending``.

@@ -40,10 +40,10 @@ Cells
 =================  =============================  ===================================  =====  =====
 Cell               Q while CLK is high            Q_N while CLK is high                Width  Tr.
 =================  =============================  ===================================  =====  =====
-``fisbox_and2_1``  ``A.B``                        ``A_N.(B + B_N) + B_N.(A + A_N)``    12.00  18
-``fisbox_xor2_1``  ``A.B_N + A_N.B``              ``A.B + A_N.B_N``                    12.00  18
-``fisbox_tap_1``   NWell tie to VDD, substrate tie to VSS                              0.96   0
-``fisbox_fill_1``  rails and NWell only                                                0.48   0
+``fisbox_and2_1``  ``A.B``                        ``A_N.(B + B_N) + B_N.(A + A_N)``    11.52  18
+``fisbox_xor2_1``  ``A.B_N + A_N.B``              ``A.B + A_N.B_N``                    11.52  18
+``fisbox_tap_1``   NWell tie to VDD               substrate tie to VSS                 0.96   0
+``fisbox_fill_1``  rails and NWell only           no device                            0.48   0
 =================  =============================  ===================================  =====  =====
 
 Widths are in um; every cell is 3.78 um high on the kit's CoreSite. The gates
@@ -78,22 +78,26 @@ draw.
 - VDD and VSS are 0.44 um Metal1 rails centred on the cell's top and bottom
   edges, as in the kit's cells. NWell runs from y = 1.75 to 4.17 um and
   0.24 um past each side.
-- The PMOS pull-up (precharge, cross-coupled pair and output inverters) is
-  mirror-symmetric about the cell's centre line, and so are the cross-coupled
-  NMOS and the placement of ``Q`` and ``Q_N``. The wiring of ``OUT`` and
-  ``OUT_N`` is not balanced yet (see the design review).
-
-.. warning::
-
-   The drawn DPDN is not fit for the macro yet. Its internal node ``xa`` (and
-   ``xb``) carries 2 to 3 fF of wiring, and the extracted gates give the
-   wrong output when the A pair arrives after the B pair. The design review
-   lists this and the charge spread of the extracted gates as open faults.
+- The gates are 24 sites (11.52 um) wide and mirror-symmetric about their
+  centre line. The sense amplifier sits in the centre: the cross-coupled
+  NMOS ``X1`` and ``X2`` with the equaliser between them, and the
+  cross-coupled PMOS above. Each half holds, from the centre outwards, its
+  three-transistor DPDN cluster, its A input device, one 0.94 um finger of
+  the footer with the precharge transistor above it, and the output inverter
+  of its rail. ``Q`` is on the left edge and ``Q_N`` on the right.
+- The A devices sit in their own strip beside the footer and share no
+  diffusion with the DPDN clusters; each cluster's internal node (``xa`` or
+  ``xb``) reaches its A device over a Metal1 jumper of 1.7 um, where the
+  25-site layout before it crossed the whole cell. CLK reaches the footer fingers and the
+  precharge transistors through a poly lane under the NMOS.
 - Every NMOS gate keeps 0.30 um (rule pSD.j) from the ties under the VSS rail
   of a neighbouring row, which limits an NMOS finger to 0.94 um. The 1.88 um
-  footer is drawn as two fingers.
-- ``N1`` and ``N2`` run on two short Metal2 lines from the sense amplifier to
-  the tops of the DPDN; the LEF view lists them as Metal2 obstructions.
+  footer is drawn as two fingers, one in each half.
+- Metal2 inside the gate: the ``N1`` or ``N2`` lines from the sense amplifier
+  to the DPDN tops (y = 0.70 to 1.83 um, listed as obstructions in the LEF
+  view) and the lines that join the two halves of ``B`` (y = 3.07 to
+  3.28 um) and of ``B_N`` (y = 2.66 to 2.89 um), which belong to those pins.
+  All of it lies within x = 3.2 to 8.3 um.
 - Every signal pin holds a Metal1 bar at least 0.71 um long and 0.21 um high,
   so a Via1 on a Metal2 track of the ORFS platform (0.42 um pitch) lands
   inside it wherever the cell is placed on the site grid.
@@ -110,15 +114,35 @@ reads a netlist extracted by ``signoff extract`` and prints, for each pair,
 the difference of the two rails' total capacitance and the largest difference
 of their capacitance to any one other net. ``make rails`` runs it on both
 gates and keeps the output in ``benches/rails_cells.txt``; the figures below
-are from that run on commit 5707540.
+are from that run on commit 802302b.
 
 =================  ==============  ===================  ===============
 Gate               Worst total     Worst coupling       To net
                    delta (fF)      delta (fF)
 =================  ==============  ===================  ===============
-``fisbox_and2_1``  0.036 (A/A_N)   0.157 (B/B_N)        VSS
-``fisbox_xor2_1``  0.036 (A/A_N)   0.157 (B/B_N)        VSS
+``fisbox_and2_1``  0.108 (B/B_N)   0.191 (Q/Q_N)        ``OUT``
+``fisbox_xor2_1``  0.149 (B/B_N)   0.191 (Q/Q_N)        ``OUT``
 =================  ==============  ===================  ===============
+
+The worst coupling is each output rail to the input of its own inverter:
+``Q`` lies beside ``OUT`` and ``Q_N`` beside ``OUT_N``, so their coupling to
+``OUT`` differs although the halves are mirror images.
+
+The same command on the internal pairs of commit 802302b
+(``tclsh benches/rails.tcl build/extracted/fisbox_and2_1.spice xa/xb n1/n2
+out/out_n``, and the same for the XOR) gives:
+
+=================  ===============  ===============  ===============
+Gate               ``xa``, ``xb``   ``N1``, ``N2``   ``OUT``, ``OUT_N``
+                   (fF)             (fF)             (fF)
+=================  ===============  ===============  ===============
+``fisbox_and2_1``  0.746, 0.734     0.621, 1.246     2.047, 2.158
+``fisbox_xor2_1``  0.746, 0.722     1.184, 1.615     2.069, 2.232
+=================  ===============  ===============  ===============
+
+``N1`` and ``N2`` differ by design: ``N1`` of the AND drains one DPDN
+cluster top and ``N2`` three, and the XOR joins two to each but reaches them
+over wires of unequal length.
 
 ``tests/leaf.test`` holds both gates to the 0.2 fF of the macro's spec rows,
 so that a gate cannot break the macro's rail balance on its own.
