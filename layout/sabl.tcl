@@ -152,12 +152,10 @@ proc sabl::widths_checked {cell path} {
 proc sabl::draw {cell tops} {
     variable sites
     variable ntop
-    variable ptop
     variable xtop
     variable t0
     variable t1
     variable t2
-    variable pcont
     variable xcont
     variable n1line
     variable n2line
@@ -170,14 +168,9 @@ proc sabl::draw {cell tops} {
     fisbox::begin $cell [expr {$sites * $fisbox::site}]
     fisbox::frame
 
-    set wpre [dict get $w MP_PRE1]
     set wxp [dict get $w MP_X1]
-    set wqp [dict get $w MP_Q]
     set wxn [dict get $w MN_X1]
     set weq [dict get $w MN_EQ]
-    set wfoot [expr {[dict get $w MN_FOOT] / 2.0}]
-    set wqn [dict get $w MN_Q]
-    set wd [dict get $w MN_A]
     lassign [level A] ya1 ya2
     lassign [level B] yb1 yb2
     lassign [level C] yc1 yc2
