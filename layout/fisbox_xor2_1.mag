@@ -189,7 +189,7 @@ rect 1976 660 2002 696
 rect 2078 660 2104 696
 rect 1574 619 1596 651
 rect 1628 619 1642 651
-rect 537 573 597 587
+rect 432 573 492 587
 rect 200 426 226 510
 rect 200 412 266 426
 rect 200 380 220 412
@@ -197,22 +197,23 @@ rect 252 380 266 412
 rect 200 366 266 380
 rect 200 284 226 366
 rect 302 284 328 560
-rect 537 541 551 573
-rect 583 541 597 573
-rect 537 527 597 541
+rect 432 546 446 573
+rect 404 541 446 546
+rect 478 541 492 573
+rect 404 520 492 541
 rect 687 573 747 587
 rect 687 541 701 573
 rect 733 541 747 573
 rect 687 527 747 541
-rect 404 495 492 509
-rect 404 463 446 495
-rect 478 463 492 495
-rect 404 449 492 463
-rect 404 284 430 449
+rect 404 284 430 520
+rect 537 495 597 509
+rect 537 463 551 495
+rect 583 463 597 495
+rect 537 449 597 463
 rect 200 178 226 214
 rect 404 148 430 184
 rect 302 70 328 96
-rect 554 70 580 527
+rect 554 70 580 449
 rect 704 284 730 527
 rect 806 284 832 605
 rect 1455 605 1515 619
@@ -239,11 +240,16 @@ rect 1557 573 1617 605
 rect 1557 541 1571 573
 rect 1603 541 1617 573
 rect 1557 527 1617 541
-rect 1707 573 1767 587
-rect 1707 541 1721 573
-rect 1753 541 1767 573
-rect 1707 527 1767 541
+rect 1812 573 1872 587
+rect 1812 541 1826 573
+rect 1858 546 1872 573
+rect 1858 541 1900 546
 rect 1574 284 1600 527
+rect 1812 520 1900 541
+rect 1707 495 1767 509
+rect 1707 463 1721 495
+rect 1753 463 1767 495
+rect 1707 449 1767 463
 rect 704 148 730 184
 rect 806 148 832 184
 rect 1010 148 1036 184
@@ -251,12 +257,8 @@ rect 1139 148 1165 184
 rect 1268 148 1294 184
 rect 1472 148 1498 184
 rect 1574 148 1600 184
-rect 1724 70 1750 527
-rect 1812 495 1900 509
-rect 1812 463 1826 495
-rect 1858 463 1900 495
-rect 1812 449 1900 463
-rect 1874 284 1900 449
+rect 1724 70 1750 449
+rect 1874 284 1900 520
 rect 1976 284 2002 560
 rect 2078 426 2104 510
 rect 2038 412 2104 426
@@ -273,51 +275,58 @@ rect 803 619 835 651
 rect 1469 619 1501 651
 rect 1596 619 1628 651
 rect 220 380 252 412
-rect 551 541 583 573
+rect 446 541 478 573
 rect 701 541 733 573
-rect 446 463 478 495
+rect 551 463 583 495
 rect 1136 470 1168 502
 rect 1056 312 1088 344
 rect 1216 380 1248 412
 rect 1571 541 1603 573
-rect 1721 541 1753 573
-rect 1826 463 1858 495
+rect 1826 541 1858 573
+rect 1721 463 1753 495
 rect 2052 380 2084 412
 << metal1 >>
 rect 0 712 2304 800
 rect 146 642 178 652
 rect 146 500 178 610
 rect 248 642 280 712
-rect 746 655 892 656
+rect 776 661 862 662
+rect 776 656 799 661
 rect 248 600 280 610
 rect 350 642 382 652
-rect 746 615 799 655
-rect 839 615 892 655
-rect 746 614 892 615
+rect 746 621 799 656
+rect 839 656 862 661
+rect 839 621 892 656
+rect 746 619 803 621
+rect 835 619 892 621
+rect 746 614 892 619
 rect 146 458 288 500
 rect 146 270 178 458
 rect 220 412 252 422
 rect 350 412 382 610
 rect 956 596 988 606
-rect 450 573 593 578
-rect 450 541 551 573
-rect 583 541 593 573
-rect 450 536 593 541
+rect 436 573 592 578
+rect 436 541 446 573
+rect 478 541 592 573
+rect 436 536 592 541
 rect 674 577 760 578
 rect 674 537 697 577
 rect 737 537 760 577
 rect 674 536 760 537
-rect 436 495 578 500
-rect 436 463 446 495
-rect 478 463 578 495
-rect 436 458 578 463
+rect 418 495 662 500
+rect 418 463 551 495
+rect 583 463 662 495
+rect 418 458 662 463
 rect 956 412 988 564
 rect 1136 596 1168 712
-rect 1442 655 1528 656
-rect 1442 615 1465 655
-rect 1505 615 1528 655
-rect 1442 614 1528 615
+rect 1442 661 1528 662
+rect 1442 621 1465 661
+rect 1505 621 1528 661
+rect 1442 620 1469 621
+rect 1459 619 1469 620
+rect 1501 620 1528 621
 rect 1564 651 1706 656
+rect 1501 619 1511 620
 rect 1564 619 1596 651
 rect 1628 619 1706 651
 rect 1564 614 1706 619
@@ -331,14 +340,14 @@ rect 1544 577 1630 578
 rect 1544 537 1567 577
 rect 1607 537 1630 577
 rect 1544 536 1630 537
-rect 1711 573 1854 578
-rect 1711 541 1721 573
-rect 1753 541 1854 573
-rect 1711 536 1854 541
-rect 1726 495 1868 500
-rect 1726 463 1826 495
-rect 1858 463 1868 495
-rect 1726 458 1868 463
+rect 1712 573 1868 578
+rect 1712 541 1826 573
+rect 1858 541 1868 573
+rect 1712 536 1868 541
+rect 1642 495 1886 500
+rect 1642 463 1721 495
+rect 1753 463 1886 495
+rect 1642 458 1886 463
 rect 1922 412 1954 610
 rect 2024 642 2056 712
 rect 2024 600 2056 610
@@ -406,21 +415,19 @@ rect 2126 270 2158 458
 rect 2126 228 2158 238
 rect 0 -44 2304 44
 << via1 >>
-rect 799 651 839 655
-rect 799 619 803 651
-rect 803 619 835 651
-rect 835 619 839 651
-rect 799 615 839 619
+rect 799 651 839 661
+rect 799 621 803 651
+rect 803 621 835 651
+rect 835 621 839 651
 rect 697 573 737 577
 rect 697 541 701 573
 rect 701 541 733 573
 rect 733 541 737 573
 rect 697 537 737 541
-rect 1465 651 1505 655
-rect 1465 619 1469 651
-rect 1469 619 1501 651
-rect 1501 619 1505 651
-rect 1465 615 1505 619
+rect 1465 651 1505 661
+rect 1465 621 1469 651
+rect 1469 621 1501 651
+rect 1501 621 1505 651
 rect 1567 573 1607 577
 rect 1567 541 1571 573
 rect 1571 541 1603 573
@@ -452,21 +459,16 @@ rect 1622 238 1654 270
 rect 1654 238 1658 270
 rect 1618 235 1658 238
 << metal2 >>
-rect 789 655 849 656
-rect 1455 655 1515 656
-rect 789 615 799 655
-rect 839 615 1465 655
-rect 1505 615 1515 655
-rect 789 614 849 615
-rect 1455 614 1515 615
-rect 687 577 747 578
+rect 789 661 1515 662
+rect 789 621 799 661
+rect 839 621 1465 661
+rect 1505 621 1515 661
+rect 789 620 1515 621
+rect 687 577 1617 578
 rect 687 537 697 577
-rect 737 572 747 577
-rect 1557 577 1617 578
-rect 1557 572 1567 577
-rect 737 537 1567 572
+rect 737 537 1567 577
 rect 1607 537 1617 577
-rect 687 532 1617 537
+rect 687 536 1617 537
 rect 1210 326 1658 366
 rect 646 275 686 284
 rect 646 180 686 235
@@ -484,15 +486,15 @@ rlabel metal1 146 458 288 500 0 Q
 port 1 nsew signal output
 rlabel metal1 2016 458 2158 500 0 Q_N
 port 2 nsew signal output
-rlabel metal1 436 458 578 500 0 A
+rlabel metal1 436 536 592 578 0 A
 port 3 nsew signal input
-rlabel metal1 1726 458 1868 500 0 A_N
+rlabel metal1 1712 536 1868 578 0 A_N
 port 4 nsew signal input
-rlabel metal1 746 614 799 656 0 B
+rlabel metal1 746 614 803 656 0 B
 port 5 nsew signal input
 rlabel metal1 1564 614 1706 656 0 B_N
 port 6 nsew signal input
-rlabel metal1 450 536 593 578 0 CLK
+rlabel metal1 418 458 662 500 0 CLK
 port 7 nsew signal input
 rlabel metal1 0 712 2304 800 0 VDD
 port 8 nsew power bidirectional

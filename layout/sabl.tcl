@@ -24,11 +24,11 @@ namespace eval sabl {
     # gap band levels between the NMOS and the PMOS
     variable levels {A {1.56 1.72} B {1.90 2.11} C {2.29 2.50} D {2.68 2.89} E {3.07 3.28}}
 
-    # Metal2 lines of N1, N2 and B_N, and the Via1 row on the NMOS contacts
+    # Metal2 lines of N1, N2, B_N and B, and the Via1 row on the NMOS contacts
     variable n1line {0.70 0.90}
     variable n2line {1.63 1.83}
-    variable bnline {2.66 2.86}
-    variable bline {3.075 3.275}
+    variable bnline {2.68 2.89}
+    variable bline {3.10 3.31}
     variable viay 1.275
 
     # CLK lane under the NMOS actives
@@ -269,11 +269,11 @@ proc sabl::draw {cell tops} {
     # ports in the schematic's order
     fisbox::pin Q metal1 [x -5.03] $yc1 [x -4.32] $yc2 output
     fisbox::pin Q_N metal1 [x 4.32] $yc1 [x 5.03] $yc2 output
-    fisbox::pin A metal1 [x -3.58] $yc1 [x -2.87] $yc2 input
-    fisbox::pin A_N metal1 [x 2.87] $yc1 [x 3.58] $yc2 input
+    fisbox::pin A metal1 [x -3.58] $yd1 [x -2.80] $yd2 input
+    fisbox::pin A_N metal1 [x 2.80] $yd1 [x 3.58] $yd2 input
     fisbox::pin B metal1 [x -2.03] $ye1 [x -1.30] $ye2 input
     fisbox::pin B_N metal1 [x 2.06] $ye1 [x 2.77] $ye2 input
-    fisbox::pin CLK metal1 [x -3.51] $yd1 [x -2.795] $yd2 input
+    fisbox::pin CLK metal1 [x -3.67] $yc1 [x -2.45] $yc2 input
 
     fisbox::finish
 }
@@ -392,26 +392,25 @@ proc sabl::half {side w} {
         mirror $side m1 2.06 $ye1 2.77 $ye2
     }
 
-    # A or A_N on level C through a short poly stub
-    mirror $side gate 3.675 $ntop [expr {$yc1 + 0.23}]
-    mirror $side poly 3.30 [expr {$yc1 - 0.045}] 3.74 [expr {$yc1 + 0.255}]
-    mirror $side pcont 3.45 [expr {$yc1 + 0.025}]
-    mirror $side m1 2.87 $yc1 3.58 $yc2
+    # A or A_N on level D through a short poly stub
+    mirror $side gate 3.675 $ntop 2.73
+    mirror $side poly 3.30 2.60 3.74 2.73
+    mirror $side pcont 3.45 [expr {$yd1 + 0.025}]
+    mirror $side m1 2.80 $yd1 3.58 $yd2
 
-    # CLK tapped from the lane between the DPDN side and the A device, on level D
-    mirror $side gate 2.925 [lindex $bridge 0] [expr {$yd1 + 0.23}]
-    mirror $side pcont 2.925 [expr {$yd1 + 0.025}]
-    mirror $side m1 2.795 $yd1 3.51 $yd2
+    # CLK tapped from the lane between the DPDN side and the A device. Its bar
+    # on level C lies between the A bar and OUT on level B, so that A couples
+    # to CLK, which switches alike in every cycle, and not to OUT alone.
+    mirror $side gate 2.925 [lindex $bridge 0] [expr {$yc1 + 0.23}]
+    mirror $side pcont 2.925 [expr {$yc1 + 0.025}]
+    mirror $side m1 2.45 $yc1 3.67 $yc2
 }
 
 # Via1 from a contact bar on a gap level to a Metal2 line
 proc sabl::linevia {rel name line} {
-    lassign [level $name] y1 y2
+    lassign $line y1 y2
     set y [expr {($y1 + $y2) / 2.0}]
     fisbox::rect via1 [x [expr {$rel - 0.10}]] [expr {$y - 0.10}] [x [expr {$rel + 0.10}]] [expr {$y + 0.10}]
-    lassign $line y1 y2
-    set low [expr {min($y1, $y - 0.105)}]
-    set high [expr {max($y2, $y + 0.105)}]
-    fisbox::rect metal2 [x [expr {$rel - 0.15}]] $low [x [expr {$rel + 0.15}]] $high
+    fisbox::rect metal2 [x [expr {$rel - 0.15}]] $y1 [x [expr {$rel + 0.15}]] $y2
     m1 [expr {$rel - 0.215}] [expr {$y - 0.105}] [expr {$rel + 0.215}] [expr {$y + 0.105}]
 }
