@@ -380,14 +380,14 @@ rect 1316 344 1348 380
 rect 2052 370 2084 380
 rect 1046 312 1056 344
 rect 1088 312 1348 344
-rect 1201 275 1259 276
+rect 1187 275 1273 276
 rect 1048 238 1058 270
 rect 1090 238 1100 270
 rect 956 228 988 238
 rect 1058 192 1090 238
-rect 1201 235 1210 275
-rect 1250 235 1259 275
-rect 1201 234 1259 235
+rect 1187 235 1210 275
+rect 1250 235 1273 275
+rect 1187 234 1273 235
 rect 1316 270 1348 312
 rect 1316 228 1348 238
 rect 1405 275 1463 298

@@ -381,14 +381,14 @@ rect 2052 370 2084 380
 rect 1046 312 1056 344
 rect 1088 312 1348 344
 rect 956 228 988 238
-rect 1045 275 1103 276
-rect 1045 235 1054 275
-rect 1094 235 1103 275
-rect 1045 234 1103 235
-rect 1201 275 1259 276
-rect 1201 235 1210 275
-rect 1250 235 1259 275
-rect 1201 234 1259 235
+rect 1031 275 1117 276
+rect 1031 235 1054 275
+rect 1094 235 1117 275
+rect 1031 234 1117 235
+rect 1187 275 1273 276
+rect 1187 235 1210 275
+rect 1250 235 1273 275
+rect 1187 234 1273 235
 rect 1316 270 1348 312
 rect 1214 192 1246 234
 rect 1316 228 1348 238

@@ -110,7 +110,7 @@ proc sabl::strap {rel y1 y2} {
 proc sabl::via {rel line} {
     variable viay
     if {abs($rel) < 1.0} {
-        m1 [expr {$rel - 0.145}] [expr {$viay - 0.105}] [expr {$rel + 0.145}] [expr {$viay + 0.105}]
+        m1 [expr {$rel - 0.215}] [expr {$viay - 0.105}] [expr {$rel + 0.215}] [expr {$viay + 0.105}]
     } else {
         m1 [expr {$rel - 0.145}] [expr {$viay - 0.105}] [expr {$rel + 0.145}] [expr {$viay + 0.215}]
     }
