@@ -236,11 +236,17 @@ proc simulate_all {corner} {
     set header [gate_charge::header $corner]
     set vdd [dict get $gate_charge::corners $corner vdd]
 
-    set bench [dict get [gate_charge::prepare [file join $folder bench] $cell $netlist $header $vdd] together]
+    # Copy the netlist first, so that every run reads the same one while the
+    # layouts are extracted again beside the tests.
+    file mkdir $folder
+    set copy [file join $folder $cell.spice]
+    file copy $netlist $copy
+
+    set bench [dict get [gate_charge::prepare [file join $folder bench] $cell $copy $header $vdd] together]
     add_falling_edges [file join $bench charge.cir]
-    set parsed [gate_charge_hand::read_netlist $netlist $cell]
+    set parsed [gate_charge_hand::read_netlist $copy $cell]
     set hand [gate_charge_hand::prepare [file join $folder hand] $parsed $header $vdd]
-    set driven [gate_charge_driven::prepare [file join $folder driven] $cell $netlist $netlist $header $vdd]
+    set driven [gate_charge_driven::prepare [file join $folder driven] $cell $copy $copy $header $vdd]
     pool [list driven_with [dict get $driven with] bench_together $bench \
         driven_without [dict get $driven without] hand $hand]
 
