@@ -20,6 +20,7 @@ namespace eval gate_charge {
     variable start 1.0
     variable lead 0.1
     variable late 0.2
+    variable fall_delay 0.1
     variable step_ps 5
 
     # cyclic de Bruijn sequence of order 2 over the inputs AB = 0..3, so that
@@ -27,8 +28,9 @@ namespace eval gate_charge {
     variable sequence {0 0 1 0 2 0 3 1 1 2 1 3 2 2 3 3}
     variable warmup 2
 
-    # arrivals: delay of the A pair and of the B pair after the common lead
-    variable arrivals {together {0 0} b_late {0 1} a_late {1 0}}
+    # arrivals: whether the A pair and the B pair rise late, and whether the
+    # inputs fall after CLK, as behind an SABL gate, instead of with it
+    variable arrivals {together {0 0 0} b_late {0 1 0} a_late {1 0 0} late_fall {0 0 1}}
 }
 
 proc gate_charge::progress {text} {
@@ -78,6 +80,14 @@ proc gate_charge::clock_fall {cycle} {
     return [expr {[clock_rise $cycle] + $high}]
 }
 
+# Fall time of an input rail in a cycle, for one arrival
+proc gate_charge::rail_fall {cycle arrival} {
+    variable arrivals
+    variable fall_delay
+    set delayed [lindex [dict get $arrivals $arrival] 2]
+    return [expr {[clock_fall $cycle] + $delayed * $fall_delay}]
+}
+
 # Piecewise-linear source of CLK or of one input rail
 proc gate_charge::pwl {rail arrival vdd} {
     variable edge
@@ -86,12 +96,13 @@ proc gate_charge::pwl {rail arrival vdd} {
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         if {$rail eq "CLK"} {
             set rise [clock_rise $cycle]
+            set fall [clock_fall $cycle]
         } elseif {[rail_value [lindex [cycles] $cycle] $rail]} {
             set rise [rail_rise $cycle $rail $arrival]
+            set fall [rail_fall $cycle $arrival]
         } else {
             continue
         }
-        set fall [clock_fall $cycle]
         lappend points [format %.4fn $rise] 0 [format %.4fn [expr {$rise + $edge}]] $vdd \
             [format %.4fn $fall] $vdd [format %.4fn [expr {$fall + $edge}]] 0
     }
@@ -166,7 +177,7 @@ proc gate_charge::deck {cell ports header arrival vdd} {
         foreach rail {A A_N B B_N} {
             if {[rail_value $value $rail]} {
                 lappend lines [format "meas tran q_%s_%d integ i(V%s) from=%.4fn to=%.4fn" \
-                    [string tolower $rail] $cycle $rail [rail_rise $cycle $rail $arrival] [clock_fall $cycle]]
+                    [string tolower $rail] $cycle $rail [rail_rise $cycle $rail $arrival] [rail_fall $cycle $arrival]]
             }
         }
     }
@@ -259,7 +270,7 @@ proc gate_charge::mean_fc {charges} {
 
 # Figures from the charges of the three arrivals
 proc gate_charge::figures {by_arrival} {
-    foreach arrival {together b_late a_late} {
+    foreach arrival [dict keys $gate_charge::arrivals] {
         if {![dict exists $by_arrival $arrival]} {
             error "no cycle charges for arrival $arrival"
         }
@@ -276,7 +287,7 @@ proc gate_charge::prepare {dir cell netlist header vdd} {
     set ports [gate_charge::ports $netlist $cell]
     set init [fileutil::cat [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
     set runs {}
-    foreach arrival {together b_late a_late} {
+    foreach arrival [dict keys $gate_charge::arrivals] {
         set run [file join $dir $arrival]
         file mkdir $run
         fileutil::writeFile [file join $run .spiceinit] "[string trimright $init]\nset num_threads=1\n"
@@ -287,16 +298,35 @@ proc gate_charge::prepare {dir cell netlist header vdd} {
     return $runs
 }
 
-# Run ngspice in every folder at once, one thread each
-proc gate_charge::simulate {runs} {
-    set pids {}
-    foreach {arrival run} $runs {
-        progress "simulating $arrival in $run"
-        set command [list env PDK=ihp-sg13g2 sh -c "cd '$run' && exec ngspice -b charge.cir > charge.log 2>&1"]
-        lappend pids $arrival [open |$command r]
+# Number of ngspice runs at once: FISBOX_WORKERS, else the number of cores
+proc gate_charge::workers {} {
+    if {[info exists ::env(FISBOX_WORKERS)]} {
+        set count $::env(FISBOX_WORKERS)
+    } elseif {[catch {exec nproc} count]} {
+        set count 1
     }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "FISBOX_WORKERS must be a positive whole number, not '$count'"
+    }
+    return $count
+}
+
+# Run ngspice in every folder, one thread each and at most workers at once
+proc gate_charge::simulate {runs} {
+    set limit [workers]
+    set queue $runs
+    set running {}
     set failed {}
-    foreach {arrival channel} $pids {
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] / 2 < $limit} {
+            set queue [lassign $queue arrival run]
+            progress "simulating $arrival in $run"
+            set command [list env PDK=ihp-sg13g2 sh -c "cd '$run' && exec ngspice -b charge.cir > charge.log 2>&1"]
+            lappend running $arrival [open |$command r]
+        }
+
+        # wait for the oldest run
+        set running [lassign $running arrival channel]
         read $channel
         if {[catch {close $channel} message]} {
             lappend failed "$arrival ($message)"
@@ -320,14 +350,14 @@ proc gate_charge::main {argv} {
             -dir {set argv [lassign $argv dir]}
             default {
                 if {$cell ne "" || [string match -* $word]} {
-                    error "usage: gate_charge.tcl ?-corner C? ?-netlist F? ?-dir D? CELL"
+                    error "usage: gate_charge.tcl ?-corner tt|ss? ?-netlist F? ?-dir D? CELL"
                 }
                 set cell $word
             }
         }
     }
     if {$cell eq ""} {
-        error "usage: gate_charge.tcl ?-corner C? ?-netlist F? ?-dir D? CELL"
+        error "usage: gate_charge.tcl ?-corner tt|ss? ?-netlist F? ?-dir D? CELL"
     }
 
     # take the corner, netlist and folder from the sign-off run where it gives them
@@ -341,6 +371,9 @@ proc gate_charge::main {argv} {
             error "unknown corner '$corner', expected one of [join [dict keys $gate_charge::corners] {, }]"
         }
     } else {
+        if {$corner eq ""} {
+            error "give -corner tt or ss when the bench runs outside the sign-off"
+        }
         set header [header $corner]
         set vdd [dict get $gate_charge::corners $corner vdd]
         if {$netlist eq ""} {

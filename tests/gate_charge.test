@@ -48,10 +48,13 @@ proc totals {args} {
     return $totals
 }
 
-# Figures of three arrivals, each given as totals
-proc figures {together b_late a_late} {
+# Figures of the arrivals, each given as totals; the late fall is flat unless given
+proc figures {together b_late a_late {late_fall {}}} {
+    if {$late_fall eq ""} {
+        set late_fall [totals]
+    }
     gate_charge::figures [dict create together [charges $together] \
-        b_late [charges $b_late] a_late [charges $a_late]]
+        b_late [charges $b_late] a_late [charges $a_late] late_fall [charges $late_fall]]
 }
 
 proc rounded {figures names} {
@@ -494,7 +497,7 @@ test gate_charge-5.1 {the logs of a real run give the figures that the bench pri
         dict set printed $name $value
     }
     set by_arrival {}
-    foreach arrival {together b_late a_late} {
+    foreach arrival [dict keys $gate_charge::arrivals] {
         dict set by_arrival $arrival [gate_charge::read_log \
             [fileutil::cat [file join $cases run_ss $arrival charge.log]] $arrival]
     }
@@ -506,7 +509,7 @@ test gate_charge-5.1 {the logs of a real run give the figures that the bench pri
         }
     }
     list [lsort [dict keys $printed]] [lsort [dict keys $figures]] $differ
-} -result {{mean_fc memory_pct ned_a_late_pct ned_b_late_pct ned_pct ned_together_pct} {mean_fc memory_pct ned_a_late_pct ned_b_late_pct ned_pct ned_together_pct} {}}
+} -result {{mean_fc memory_pct ned_a_late_pct ned_b_late_pct ned_late_fall_pct ned_pct ned_together_pct} {mean_fc memory_pct ned_a_late_pct ned_b_late_pct ned_late_fall_pct ned_pct ned_together_pct} {}}
 
 test gate_charge-5.2 {a cycle's charge is VDD, CLK and the two raised rails, as delivered} -body {
     set text [fileutil::cat [file join $cases run_ss together charge.log]]
