@@ -6,8 +6,8 @@
 set l       0.13
 set w_pre   0.5
 set w_xp    0.35
-set w_xn    0.5
-set w_eq    0.5
+set w_xn    0.71
+set w_eq    0.3
 set w_foot  1.88
 set w_invp  0.75
 set w_invn  0.35

@@ -12,9 +12,9 @@ rect 302 96 328 284
 rect 404 184 430 284
 rect 704 184 730 284
 rect 806 184 832 284
-rect 1010 184 1036 284
-rect 1139 184 1165 284
-rect 1268 184 1294 284
+rect 1010 142 1036 284
+rect 1139 224 1165 284
+rect 1268 142 1294 284
 rect 1472 184 1498 284
 rect 1574 184 1600 284
 rect 1874 184 1900 284
@@ -61,19 +61,21 @@ rect 832 184 900 238
 rect 942 270 1010 284
 rect 942 238 956 270
 rect 988 238 1010 270
-rect 942 184 1010 238
+rect 942 142 1010 238
 rect 1036 270 1139 284
 rect 1036 238 1058 270
 rect 1090 238 1139 270
-rect 1036 184 1139 238
+rect 1036 224 1139 238
 rect 1165 270 1268 284
 rect 1165 238 1214 270
 rect 1246 238 1268 270
-rect 1165 184 1268 238
+rect 1165 224 1268 238
+rect 1036 142 1082 224
+rect 1222 142 1268 224
 rect 1294 270 1362 284
 rect 1294 238 1316 270
 rect 1348 238 1362 270
-rect 1294 184 1362 238
+rect 1294 142 1362 238
 rect 1404 270 1472 284
 rect 1404 238 1418 270
 rect 1450 238 1472 270
@@ -252,11 +254,11 @@ rect 1753 463 1767 495
 rect 1707 449 1767 463
 rect 704 148 730 184
 rect 806 148 832 184
-rect 1010 148 1036 184
-rect 1139 148 1165 184
-rect 1268 148 1294 184
+rect 1139 188 1165 224
 rect 1472 148 1498 184
 rect 1574 148 1600 184
+rect 1010 106 1036 142
+rect 1268 106 1294 142
 rect 1724 70 1750 449
 rect 1874 284 1900 520
 rect 1976 284 2002 560

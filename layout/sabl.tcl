@@ -130,7 +130,7 @@ proc sabl::m2line {line x1 x2} {
 # Device widths from the circuit description, refused where the placement draws others
 proc sabl::widths_checked {cell path} {
     set drawn {
-        precharge/pmos 0.5 cross/pmos 0.35 cross/nmos 0.5 equaliser/nmos 0.5
+        precharge/pmos 0.5 cross/pmos 0.35 cross/nmos 0.71 equaliser/nmos 0.3
         footer/nmos 1.88 inverter/pmos 0.75 inverter/nmos 0.35 dpdn/nmos 0.5
     }
     set description [views::read_cell $path]
