@@ -19,17 +19,16 @@ source [file join $repo_dir benches gate_charge.tcl]
 # drain and source are both N1 (dummy).
 set tries {
     base              {}
+    xn050_eq050       {xn 0.5 eq 0.5}
     eq015             {eq 0.15}
-    eq030             {eq 0.3}
+    eq050             {eq 0.5}
     eq075             {eq 0.75}
     eq100             {eq 1.0}
     eq150             {eq 1.5}
     eq200             {eq 2.0}
     n1_area           {n1 area}
     n1_dummy          {n1 dummy}
-    xn035             {xn 0.35}
-    xn071             {xn 0.71}
-    xn075             {xn 0.75}
+    xn050             {xn 0.5}
     xn094             {xn 0.94}
     xn150             {xn 1.5}
     xn200             {xn 2.0}
@@ -37,10 +36,9 @@ set tries {
     xp050             {xp 0.5}
     xp075             {xp 0.75}
     area_xn094        {n1 area xn 0.94}
-    dummy_eq030       {n1 dummy eq 0.3}
-    dummy_xn071_eq030 {n1 dummy xn 0.71 eq 0.3}
+    dummy_eq015       {n1 dummy eq 0.15}
     dummy_xn094       {n1 dummy xn 0.94}
-    dummy_xn094_eq030 {n1 dummy xn 0.94 eq 0.3}
+    dummy_xn094_eq015 {n1 dummy xn 0.94 eq 0.15}
     dummy_xn094_xp025 {n1 dummy xn 0.94 xp 0.25}
     dummy_xn150       {n1 dummy xn 1.5}
     dummy_xn200       {n1 dummy xn 2.0}
@@ -525,6 +523,7 @@ proc aligned_ps {together sweep key} {
 # run the study unless sourced by a test
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set description [read_description]
+    set revision [input_revision]
 
     # simulate every try at ss
     progress "writing [dict size $tries] tries into $build_dir"
@@ -563,8 +562,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     # print the report and keep it
+    if {[input_revision] ne $revision} {
+        fail "the inputs changed during the run, from $revision to [input_revision]"
+    }
     set lines {}
-    lappend lines "* AND with a late A input: tclsh benches/late_a/run.tcl, inputs at [input_revision]"
+    lappend lines "* AND with a late A input: tclsh benches/late_a/run.tcl, inputs at $revision"
     lappend lines "* $cell schematic on the gate charge bench, one gate input on each output rail"
     lappend lines "* ss is mos_ss 1.08 V 125 C, tt is mos_tt 1.2 V 25 C, a late pair arrives 200 ps after the other"
     lappend lines "* spreads in %, a_fc the spread with A late in fC, late_fall with the inputs falling"
