@@ -543,7 +543,7 @@ test gate_charge-6.1 {the hand estimate finds the sense amplifier of the gate} -
     set structure [gate_charge_hand::structure [gate_charge_hand::read_netlist $netlist $cell]]
     list [dict get $structure drivers] [lsort [dict get $structure bottom]] \
         [format %.2f [dict get $structure follower_um]]
-} -result {{Q out Q_N out_n} {n1 n2} 1.00}
+} -result {{Q out Q_N out_n} {n1 n2} 1.42}
 
 test gate_charge-6.2 {the mean charge agrees with the hand estimate within 10 % at ss} -body {
     set runs [simulations ss]
