@@ -275,3 +275,83 @@ Start-up on the extracted 24-site gates of commit 802302b, ss, a 1 ns VDD
 ramp, a chain of three gates, with CLK low or high at power-up: no output
 is stuck or doubly high; with CLK high the outputs stay below 0.07 V until
 the first precharge, and every evaluation after it gives the right rail.
+
+Review of the 24-site gates
+---------------------------
+
+The 24-site gates were extracted and simulated one at a time and joined by
+equation (1), and OpenROAD's pin access was run on their LEF views. The cases
+below were then worked in the layout, the circuit and the benches. Figures of
+the gate charge bench name the layout they were measured on, and the user
+guide's charge page gives the full table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - One extracted gate spreads 2.3 % (AND) and 3.7 % (XOR) in charge at
+       ss over the 16 ordered input pairs (layout of commit 9cb3986), against
+       1.1 % and 0.2 % for the schematics. A couples to ``OUT`` only and A_N
+       to ``OUT_N`` only, ``B_N``'s Metal2 line faces the ``N1`` and ``N2``
+       lines and ``B``'s does not, and ``N1`` and ``N2`` carry unequal wire.
+     - high
+     - The A bars moved above a CLK bar that shields them from ``OUT``, and
+       the cross-coupled NMOS and equaliser were resized. The AND now
+       spreads 0.73 % at ss and 0.67 % at tt. The XOR spreads 2.36 % and
+       2.34 %, because the ``B`` and ``B_N`` lines and the ``OUT`` and
+       ``OUT_N`` crossings are still unequal, and shielding them closes the
+       Metal2 tracks over the ``B`` pins.
+     - ``spec:gate_charge_and`` passes; ``spec:gate_charge_xor`` is open in
+       ``signoff/pending``; the tries are on the charge page.
+   * - 13
+     - CLK's pin bar lay 0.18 um above A's over the same x span, and
+       OpenROAD's pin access failed in 20 of 112 placements of each gate
+       (four orientations, seven Metal2 phases, four rows each).
+     - high
+     - The A bars are on level D and the CLK bars on level C, 1.10 um long,
+       so CLK always has a track that A does not need. The LEF pins still
+       hold poly shapes and the Metal2 inside the gates is unchanged; both
+       belong to the compact redraw.
+     - ``tests/pinaccess.test``: 112 of 112 placements of each gate pass,
+       and the LEF views of commit 9cb3986 fail with the listed placements.
+   * - 14
+     - The eight extracted gates joined by equation (1) take 2.3 ns at ss,
+       far over the 1.6 ns of the evaluation row.
+     - high
+     - Not fixed here. Sizing on the extracted gates, with the clock driver
+       and port loads, is the next repair.
+     - ``review:extracted_chain`` and ``fisbox:spec:evaluation`` stay open.
+   * - 15
+     - In the AND, a B pair that arrives before A leaves the pull-down
+       network half connected, and the charge then follows B (schematic
+       spread 2.7 % at ss with A 200 ps late).
+     - high
+     - The late-arrival study tried the equaliser, a dummy drain on ``N1``
+       and the cross-coupled sizes. The cross-coupled NMOS at 0.71 um and
+       the equaliser at 0.3 um were kept, because they also lower the
+       together and B-late spreads and cost no delay. With A 200 ps late
+       the drawn AND still spreads 1.95 % at ss, so the macro's ports must
+       be aligned as the late-arrival page states.
+     - ``ned_a_late_pct`` of the gate charge bench (printed);
+       ``benches/late_a/run.tcl`` and its results.
+   * - 16
+     - An area goal of 700 um2 leaves too little channel for 16 pair slots.
+     - medium
+     - The goal is the floorplan budget, 1240 um2, now in the locked limits.
+     - ``fisbox:goals:fisbox_sbox4.area_um2`` is open until the macro is
+       drawn.
+   * - 17
+     - The gate bench counts what the input sources deliver, and B_N's rails
+       carried more than B's, which the driving gate pays in every cycle.
+     - medium
+     - Each input pin pair must differ by at most 0.05 fF in total. The A
+       pair differs by 0.002 fF. The B pair differs by 0.14 fF for the same
+       reason as the XOR's spread (row 12).
+     - ``tests/leaf.test`` with cases just inside and just past 0.05 fF;
+       the B pair is a listed miss.

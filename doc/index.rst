@@ -3,14 +3,18 @@ fisbox user guide
 
 fisbox is a dual-rail cell library in sense-amplifier based logic (SABL) for
 IHP SG13G2, with sg13_lv devices at 1.2 V, and a hand-tiled PRIDE Sbox-4 macro
-built from it. An SABL gate draws the same supply charge in every evaluation,
-whatever its data, because exactly one rail of every pair rises and every
-internal node of its pull-down network is discharged in every cycle.
+built from it. In the schematic an SABL gate draws nearly the same supply
+charge in every evaluation, whatever its data, because exactly one rail of
+every pair rises and every internal node of its pull-down network is
+discharged in every cycle. After extraction the AND meets its 1 % charge row
+at tt and ss and the XOR does not yet (2.4 % at ss), see :doc:`charge`.
 
 .. toctree::
    :maxdepth: 1
 
    sizing
+   charge
+   late_arrival
    floorplan
    design_review
 
@@ -102,8 +106,15 @@ draw.
   so a Via1 on a Metal2 track of the ORFS platform (0.42 um pitch) lands
   inside it wherever the cell is placed on the site grid.
   ``tclsh layout/pinspots.tcl lef/*.lef`` checks this on the LEF views, and
-  ``make test`` runs it. The routed block, not built yet, is what proves that
-  every pin can be reached.
+  ``make test`` runs it.
+- The A and A_N bars lie on level D above a CLK bar on level C on each side.
+  The CLK bar shields A from ``OUT`` and is 1.10 um long, so CLK always has a
+  Metal2 track that A does not need. ``tests/pinaccess.test`` runs OpenROAD's
+  pin access (``layout/pinaccess.tcl``) on each gate in all four
+  orientations, at all seven Metal2 track phases and on the four rows that
+  each orientation can start on (112 placements), and fails on any access
+  error. The routed block, not built yet, is what proves routing in a real
+  block.
 
 Rail balance
 ------------

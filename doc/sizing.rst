@@ -120,6 +120,13 @@ Pull-down network    MN_A to MN_BN2 (six)    0.5
 
 The total width is 10.28 um per gate. All times are in ns.
 
+The gates are no longer drawn exactly at these sizes. The cross-coupled NMOS
+were widened to 0.71 um and the equaliser narrowed to 0.3 um afterwards,
+because the late-arrival study found that this lowers the AND's charge spread
+and costs no delay (see :doc:`late_arrival` and :doc:`charge`). The chain
+above has not been run again with them, and the sizing on the extracted gates
+is still to come.
+
 =======================================  =========  =========  =======
 Run                                      Chain a    Chain b    eval_ns
 =======================================  =========  =========  =======

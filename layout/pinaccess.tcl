@@ -224,10 +224,13 @@ proc pinaccess::main {} {
     variable rows
 
     if {![info exists ::env(PINACCESS_LEF)] || $::env(PINACCESS_LEF) eq ""} {
-        error "usage: PINACCESS_LEF=CELL.lef \[PINACCESS_ROWS=\"0 1\"\] \[PINACCESS_JOBS=2\] openroad -exit -no_init -no_splash layout/pinaccess.tcl"
+        error "usage: PINACCESS_LEF=CELL.lef \[PINACCESS_ROWS=\"0 1\"\] \[PINACCESS_JOBS=N\] openroad -exit -no_init -no_splash layout/pinaccess.tcl"
     }
     set lef [file normalize $::env(PINACCESS_LEF)]
-    set jobs 2
+    # Run as many placements at once as the machine has cores
+    if {[catch {exec nproc} jobs]} {
+        set jobs 2
+    }
     if {[info exists ::env(PINACCESS_JOBS)]} {
         set jobs $::env(PINACCESS_JOBS)
         if {![string is integer -strict $jobs] || $jobs < 1} {
