@@ -1,15 +1,30 @@
 # fisbox build
 
-CELLS := fisbox_and2_1 fisbox_xor2_1 fisbox_tap_1 fisbox_fill_1
-MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/fisbox.toml
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all layouts build views sizing rails test unit signoff check-kit clean
+# The sign-off configuration holds the one list of cells
+CELLS := $(shell tclsh gen/cells.tcl $(CONFIG))
+GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
+ifeq ($(strip $(CELLS)),)
+$(error no cell list: tclsh gen/cells.tcl $(CONFIG) failed)
+endif
+ifeq ($(strip $(GATES)),)
+$(error no gate list: tclsh gen/cells.tcl -gates $(CONFIG) failed)
+endif
+
+# Name the last commit that changed a report's inputs, so that a report made
+# on a clean clone is the committed one
+define revision
+$$(git log -1 --format=%h -- $(1))$$(git diff --quiet HEAD -- $(1) || echo ' with uncommitted changes')
+endef
+
+.PHONY: all layouts build views library sizing rails test unit signoff check-kit clean
 
 all: layouts views sizing rails
 
 check-kit:
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "no ihp-sg13g2 under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
 # Place every layout from its script into layout/
@@ -25,33 +40,38 @@ layouts: check-kit
 build: check-kit
 	tclsh gen/views.tcl -out build $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
 	CELLS="$(CELLS)" $(MAGIC) layout/views.tcl </dev/null
+	tclsh gen/library.tcl -out build $(CELLS)
 
 # Refresh the committed views from build/
 views: build
 	mkdir -p spice verilog lef
-	for cell in $(CELLS); do \
+	for cell in $(CELLS) fisbox; do \
 		cp build/spice/$$cell.spice spice/ && \
 		cp build/verilog/$$cell.v verilog/ && \
 		cp build/lef/$$cell.lef lef/ || exit 1; \
 	done
 
+SIZING_INPUTS := benches/sizing/run.tcl cells gen/views.tcl
+
 sizing: check-kit
 	mkdir -p build
-	tclsh benches/sizing/run.tcl > build/sizing.txt
+	FISBOX_REVISION="$(call revision,$(SIZING_INPUTS))" tclsh benches/sizing/run.tcl > build/sizing.txt
 	mv build/sizing.txt benches/sizing/results.txt
 
 # Rail balance of the extracted gates, kept as a short report
+RAILS_INPUTS := benches/rails.tcl cells layout
+
 rails: check-kit
 	mkdir -p build
-	signoff extract $(CONFIG) fisbox_and2_1 fisbox_xor2_1
-	{ echo "# tclsh benches/rails.tcl build/extracted/CELL.spice Q/Q_N A/A_N B/B_N, $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- layout cells || echo ' with uncommitted layout changes')"; \
-	  for cell in fisbox_and2_1 fisbox_xor2_1; do \
+	signoff extract $(CONFIG) $(GATES)
+	{ echo "# tclsh benches/rails.tcl build/extracted/CELL.spice Q/Q_N A/A_N B/B_N, inputs at $(call revision,$(RAILS_INPUTS))"; \
+	  for cell in $(GATES); do \
 		echo "# $$cell"; \
 		tclsh benches/rails.tcl build/extracted/$$cell.spice Q/Q_N A/A_N B/B_N || exit 1; \
 	  done; } > build/rails.txt
 	mv build/rails.txt benches/rails_cells.txt
 
-unit:
+unit: check-kit
 	tclsh tests/all.tcl
 
 signoff: build

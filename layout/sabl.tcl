@@ -127,29 +127,70 @@ proc sabl::m2line {line x1 x2} {
     fisbox::rect metal2 [x [expr {$x1 - 0.10}]] $y1 [x [expr {$x2 + 0.10}]] $y2
 }
 
-# Device widths from the circuit description, refused where the placement draws others
+# Device widths from the circuit description, refused where the placement
+# cannot draw them. Every device needs 0.3 um for its contact. NMOS gates must
+# end 0.18 um above the CLK lane and every NMOS finger keeps 0.30 um from the
+# next row's ties (pSD.j), the precharge PMOS keeps 0.07 um from the A poly and
+# the cross-coupled PMOS from the EQ contact (Gat.d), and the inverter PMOS
+# from the poly of its OUT contact.
 proc sabl::widths_checked {cell path} {
-    set drawn {
-        precharge/pmos 0.5 cross/pmos 0.35 cross/nmos 0.71 equaliser/nmos 0.3
-        footer/nmos 1.88 inverter/pmos 0.75 inverter/nmos 0.35 dpdn/nmos 0.5
+    set drawable {
+        precharge/pmos {0.3 0.5} cross/pmos {0.3 0.42} cross/nmos {0.3 0.71}
+        equaliser/nmos {0.3 0.71} footer/nmos {0.6 1.88} inverter/pmos {0.3 1.10}
+        inverter/nmos {0.3 0.94} dpdn/nmos {0.3 0.71}
     }
     set description [views::read_cell $path]
     set widths {}
     foreach device [dict get $description devices] {
         set name [dict get $device name]
         set w [dict get $device w]
-        set key [dict get $device role]/[dict get $device type]
-        if {![dict exists $drawn $key] || $w != [dict get $drawn $key]} {
-            error "$cell: $name is $w um in the description, the placement does not draw it"
+        set role [dict get $device role]
+        set type [dict get $device type]
+        if {![dict exists $drawable $role/$type]} {
+            error "$cell: $name is $w um in the description, the placement does not draw it (no $role $type)"
+        }
+        lassign [dict get $drawable $role/$type] low high
+        if {$w < $low || $w > $high} {
+            error "$cell: $name is $w um in the description, the placement does not draw it ($role $type from $low to $high um)"
         }
         dict set widths $name $w
     }
-    return $widths
+    return [list $widths [drains $cell $description]]
 }
 
-# Draw one gate; tops gives the nets of the outer DPDN drains c1, c3 of the XA
-# side and c1, c3 of the XB side
-proc sabl::draw {cell tops} {
+# Nets of the DPDN drains c1, c3 of the XA side and c1, c3 of the XB side,
+# from the description: B sits between c1 and X, B_N between X and c3
+proc sabl::drains {cell description} {
+    set found {}
+    foreach device [dict get $description devices] {
+        if {[dict get $device role] ne "dpdn"} {
+            continue
+        }
+        lassign [dict get $device nets] drain gate source
+        if {$source ni {XA XB} || $gate ni {B B_N}} {
+            continue
+        }
+        set key $source/$gate
+        if {[dict exists $found $key]} {
+            error "$cell: two DPDN devices join $gate to $source"
+        }
+        if {$drain ni {N1 N2}} {
+            error "$cell: [dict get $device name] drains to $drain, not to N1 or N2"
+        }
+        dict set found $key $drain
+    }
+    set tops {}
+    foreach key {XA/B XA/B_N XB/B XB/B_N} {
+        if {![dict exists $found $key]} {
+            error "$cell: no DPDN device joins [lindex [split $key /] 1] to [lindex [split $key /] 0]"
+        }
+        lappend tops [dict get $found $key]
+    }
+    return $tops
+}
+
+# Draw one gate from its circuit description
+proc sabl::draw {cell} {
     variable sites
     variable ntop
     variable xtop
@@ -163,7 +204,7 @@ proc sabl::draw {cell tops} {
     variable bline
     variable bridge
 
-    set w [widths_checked $cell [file join $fisbox::root cells $cell.tcl]]
+    lassign [widths_checked $cell [file join $fisbox::root cells $cell.tcl]] w tops
 
     fisbox::begin $cell [expr {$sites * $fisbox::site}]
     fisbox::frame

@@ -1,0 +1,2 @@
+[[spec]]
+cells = ["fisbox_and2_1"]

@@ -1,0 +1,3 @@
+[library]
+cells = ["fisbox_and2_1",
+         "fisbox_xor2_1"]

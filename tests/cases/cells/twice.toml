@@ -1,0 +1,2 @@
+[library]
+cells = ["fisbox_and2_1", "fisbox_and2_1"]

@@ -1,0 +1,2 @@
+* fisbox_one_1: a schematic whose subcircuit never ends
+.subckt fisbox_one_1 A Y VDD VSS
