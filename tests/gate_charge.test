@@ -15,6 +15,12 @@ set scratch [file join build gctest]
 set cell fisbox_and2_1
 set netlist [file join build extracted $cell.spice]
 
+# Extract the gate with the sign-off tool, as the sign-off does
+puts "extracting $cell"
+if {[catch {exec signoff extract signoff/fisbox.toml $cell 2>@1} message]} {
+    puts "signoff extract failed: $message"
+}
+
 # Load the bench and both comparisons without running them
 source [file join $root benches gate_charge_hand.tcl]
 source [file join $root benches gate_charge_driven.tcl]
