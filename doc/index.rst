@@ -124,31 +124,32 @@ alike, or the charge of a cycle depends on the data. ``benches/rails.tcl``
 reads a netlist extracted by ``signoff extract`` and prints, for each pair,
 the difference of the two rails' total capacitance and the largest difference
 of their capacitance to any one other net. ``make rails`` runs it on both
-gates and keeps the output in ``benches/rails_cells.txt``; the figures below
-are from that run on commit 802302b.
+gates and keeps the output in ``benches/rails_cells.txt``, whose header names
+the last commit of its inputs. The figures below are from that run, with the
+inputs of commit f04bf61.
 
 =================  ==============  ===================  ===============
 Gate               Worst total     Worst coupling       To net
                    delta (fF)      delta (fF)
 =================  ==============  ===================  ===============
-``fisbox_and2_1``  0.108 (B/B_N)   0.191 (Q/Q_N)        ``OUT``
-``fisbox_xor2_1``  0.149 (B/B_N)   0.191 (Q/Q_N)        ``OUT``
+``fisbox_and2_1``  0.099 (B/B_N)   0.191 (Q/Q_N)        ``OUT``
+``fisbox_xor2_1``  0.138 (B/B_N)   0.191 (Q/Q_N)        ``OUT``
 =================  ==============  ===================  ===============
 
 The worst coupling is each output rail to the input of its own inverter:
 ``Q`` lies beside ``OUT`` and ``Q_N`` beside ``OUT_N``, so their coupling to
 ``OUT`` differs although the halves are mirror images.
 
-The same command on the internal pairs of commit 802302b
+The same command on the internal pairs, with the layout of commit f04bf61
 (``tclsh benches/rails.tcl build/extracted/fisbox_and2_1.spice xa/xb n1/n2
-out/out_n``, and the same for the XOR) gives:
+out/out_n`` after ``signoff extract``, and the same for the XOR), gives:
 
 =================  ===============  ===============  ===============
 Gate               ``xa``, ``xb``   ``N1``, ``N2``   ``OUT``, ``OUT_N``
                    (fF)             (fF)             (fF)
 =================  ===============  ===============  ===============
-``fisbox_and2_1``  0.746, 0.734     0.621, 1.246     2.047, 2.158
-``fisbox_xor2_1``  0.746, 0.722     1.184, 1.615     2.069, 2.232
+``fisbox_and2_1``  0.745, 0.734     0.617, 1.243     2.149, 2.256
+``fisbox_xor2_1``  0.746, 0.721     1.183, 1.612     2.171, 2.330
 =================  ===============  ===============  ===============
 
 ``N1`` and ``N2`` differ by design: ``N1`` of the AND drains one DPDN
@@ -156,7 +157,9 @@ cluster top and ``N2`` three, and the XOR joins two to each but reaches them
 over wires of unequal length.
 
 ``tests/leaf.test`` holds both gates to the 0.2 fF of the macro's spec rows,
-so that a gate cannot break the macro's rail balance on its own.
+so that a gate cannot break the macro's rail balance on its own, and each
+input pin pair to 0.05 fF in total (the B pair is a listed miss, see
+:doc:`charge`).
 
 Views
 -----
