@@ -11,7 +11,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root gen views.tcl]
 
-set scratch [file join build tests]
+set scratch [file join build tests generator]
 set gates {fisbox_and2_1 fisbox_xor2_1}
 set fillers {fisbox_tap_1 fisbox_fill_1}
 
@@ -188,32 +188,51 @@ test generator-1.2 {a missing description makes the command line exit 1, naming 
 
 puts "garbled descriptions"
 
-# Name each refused case and a phrase its message must carry
+# Name each refused case and the message it must be refused with
 set refused {
-    fisbox_braces_1     {unbalanced braces}
-    fisbox_unknown_1    {invalid command name "transistor"}
-    fisbox_wtext_1      {device MN: W = 'wide' um is not a size of at least 0.15 um}
-    fisbox_w014_1       {device MN: W = '0.14' um is not a size of at least 0.15 um}
-    fisbox_l012_1       {device MP: L = '0.12' um is not a size of at least 0.13 um}
-    fisbox_nets3_1      {device MN: needs four nets}
-    fisbox_nofunction_1 {output Q_N has no function}
-    fisbox_notinput_1   {function of Q names VDD, which is not an input}
-    fisbox_misnamed_1   {describes fisbox_inv_1, not fisbox_misnamed_1}
+    fisbox_braces_1        {unbalanced braces or quotes}
+    fisbox_unknown_1       {invalid command name "transistor"}
+    fisbox_wtext_1         {device MN: W = 'wide' um is not a size of at least 0.15 um}
+    fisbox_w014_1          {device MN: W = '0.14' um is not a size of at least 0.15 um}
+    fisbox_l012_1          {device MP: L = '0.12' um is not a size of at least 0.13 um}
+    fisbox_nets3_1         {device MN: needs four nets (drain gate source bulk), got 'Q A VSS'}
+    fisbox_nofunction_1    {output Q_N has no function}
+    fisbox_notinput_1      {function of Q names VDD, which is not an input}
+    fisbox_misnamed_1      {describes fisbox_inv_1, not fisbox_misnamed_1}
+    fisbox_badname_1       {cell name 'fisbox_inv' is not of the form fisbox_FUNCTION_DRIVE}
+    fisbox_withoutkit_1    {no kit given}
+    fisbox_withoutcell_1   {no name given}
+    fisbox_unknowntype_1   {device MN: unknown type 'sg13_lv_nmos'}
+    fisbox_unknownrole_1   {device MN: unknown role 'pulldown'}
+    fisbox_deviceargs_1    {wrong # args: should be "device name role type w l nets"}
+    fisbox_twodevices_1    {device MN given twice}
+    fisbox_twofunctions_1  {function of Q given twice}
+    fisbox_noports_1       {no ports given}
+    fisbox_porttwice_1     {a port is listed twice}
+    fisbox_nodirection_1   {port A has no direction}
+    fisbox_notport_1       {B is not a port}
+    fisbox_twodirections_1 {port A is given more than one direction}
+    fisbox_functioninput_1 {function given for A, which is not an output}
+    fisbox_badchar_1       {function of Q has a character other than names, ( ) & | !}
+    fisbox_unreached_1     {port B reaches no device}
+    fisbox_noinclude_1     {include include/absent.tcl: no such file}
+    fisbox_includebraces_1 {in include/braces.tcl: unbalanced braces or quotes}
+    fisbox_nest5_1         {in include/nest_1.tcl: in nest_2.tcl: in nest_3.tcl: in nest_4.tcl: include nested too deep at nest_5.tcl}
 }
 
 set number 0
-foreach {name phrase} $refused {
+foreach {name message} $refused {
     set path tests/cases/$name.tcl
     test generator-2.[incr number] "$name is refused by read_cell, naming the path" -body {
         refusal $path
-    } -match glob -result "$path: *$phrase*"
+    } -result "$path: $message"
 
     # Check the command line too, and that nothing is written
     test generator-2.[incr number] "$name makes the command line exit 1, naming the path" -body {
         set out [workspace $name]
         lassign [run_views -out $out $path] status output
         list $status $output [glob -nocomplain -directory $out *]
-    } -match glob -result [list 1 "views: $path: *$phrase*" {}]
+    } -result [list 1 "views: $path: $message" {}]
 }
 
 test generator-2.[incr number] {W at exactly 0.15 um is accepted} -body {
@@ -343,11 +362,12 @@ foreach cell $cells {
     }
 }
 
-test generator-6.[incr number] {spice/ and verilog/ hold exactly one view per description} -body {
+# The library view fisbox of gen/library.tcl sits beside the cell views
+test generator-6.[incr number] {spice/ and verilog/ hold one view per description and the library view} -body {
     list [lsort [lmap path [glob -nocomplain spice/*] {file tail $path}]] \
         [lsort [lmap path [glob -nocomplain verilog/*] {file tail $path}]]
-} -result [list [lsort [lmap cell $cells {string cat $cell .spice}]] \
-    [lsort [lmap cell $cells {string cat $cell .v}]]]
+} -result [list [lsort [lmap cell [list {*}$cells fisbox] {string cat $cell .spice}]] \
+    [lsort [lmap cell [list {*}$cells fisbox] {string cat $cell .v}]]]
 
 # Refuse malformed sizes, expressions and directions
 puts "malformed values"
@@ -366,15 +386,98 @@ test generator-7.3 {W written in hexadecimal is refused} -body {
 
 test generator-7.4 {a function that is not an expression is refused} -body {
     refusal tests/cases/fisbox_badexpr_1.tcl
-} -match glob -result "tests/cases/fisbox_badexpr_1.tcl: function of Q *"
+} -result "tests/cases/fisbox_badexpr_1.tcl: function of Q is not a well-formed expression"
 
 test generator-7.5 {a pin declared twice is refused} -body {
     refusal tests/cases/fisbox_twice_1.tcl
-} -match glob -result "tests/cases/fisbox_twice_1.tcl: *"
+} -result "tests/cases/fisbox_twice_1.tcl: port A is given more than one direction"
+
+puts "nets with a single terminal"
+
+# Name each misspelt net with the file and line of its device
+set single {
+    fisbox_xaa_1
+        {line 20: net XAA has a single terminal, the source of MN_B1}
+    fisbox_vs_1
+        {line 14: net VS has a single terminal, the bulk of MN}
+    fisbox_vslines_1
+        {line 15: net VS has a single terminal, the bulk of MN}
+    fisbox_vsinclude_1
+        {in tests/cases/include/vs.tcl, line 3: net VS has a single terminal, the bulk of MN}
+}
+
+set number 0
+foreach {name message} $single {
+    set path tests/cases/$name.tcl
+    test generator-8.[incr number] "$name is refused by read_cell, naming the net and its line" -body {
+        refusal $path
+    } -result "$path: $message"
+
+    test generator-8.[incr number] "$name makes the command line exit 1 and write nothing" -body {
+        set out [workspace $name]
+        lassign [run_views -out $out $path] status output
+        list $status $output [glob -nocomplain -directory $out *]
+    } -result [list 1 "views: $path: $message" {}]
+}
+
+# A port is driven from outside, so one terminal is enough
+test generator-8.[incr number] {the ports A and A_N of fisbox_and2_1 reach one terminal each and are accepted} -body {
+    set cell [views::read_cell cells/fisbox_and2_1.tcl]
+    set counts {}
+    foreach port {A A_N} {
+        set count 0
+        foreach device [dict get $cell devices] {
+            incr count [llength [lsearch -all -exact [dict get $device nets] $port]]
+        }
+        lappend counts $port $count
+    }
+    set counts
+} -result {A 1 A_N 1}
+
+puts "includes and the command line"
+
+test generator-9.1 {includes nested four deep are accepted} -body {
+    set cell [views::read_cell tests/cases/fisbox_nest4_1.tcl]
+    lmap device [dict get $cell devices] {dict get $device name}
+} -result {MP MN}
+
+test generator-9.2 {the command line without descriptions exits 1 with its usage} -body {
+    run_views
+} -result {1 {views: usage: tclsh gen/views.tcl ?-out DIR? cells/CELL.tcl ...}}
+
+puts "paths in headers"
+
+# Run the generator from another folder, by its absolute path
+proc run_views_in {folder args} {
+    set here [pwd]
+    cd $folder
+    try {
+        set code [catch {exec [info nameofexecutable] [file join $::root gen views.tcl] \
+            {*}$args 2>@1} output]
+    } finally {
+        cd $here
+    }
+    if {$code} {
+        error "generator failed in $folder: $output"
+    }
+    return $output
+}
+
+set number 0
+foreach {place description} [list / [file join $root cells fisbox_and2_1.tcl] \
+        build/tests/generator [file join .. .. .. cells fisbox_and2_1.tcl]] {
+    test generator-10.[incr number] "views generated in $place from $description equal the committed ones" -body {
+        set out [file normalize [workspace paths$number]]
+        run_views_in $place -out $out $description
+        list [expr {[slurp $out/spice/fisbox_and2_1.spice] eq [slurp spice/fisbox_and2_1.spice]}] \
+            [expr {[slurp $out/verilog/fisbox_and2_1.v] eq [slurp verilog/fisbox_and2_1.v]}]
+    } -result {1 1}
+}
 
 # Keep the scratch folders only when something failed
 if {!$::tcltest::numTests(Failed)} {
     file delete -force $scratch
+    catch {file delete [file join build tests]}
     catch {file delete build}
 }
 

@@ -65,4 +65,50 @@ test layout-2.1 {a gate with a size the placement does not draw is refused} -set
     exec magic -dnull -noconsole -rcfile $rc $probe </dev/null 2>@1
 } -match glob -result "*refused: *MN_FOOT is 2.0 um in the description, the placement does not draw it*"
 
+# Run commands in Magic after the layout library and the SABL placement, and
+# return the verdict that the probe prints for the last one
+proc verdict {command} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set probe [file join $::scratch verdict.tcl]
+    set channel [open $probe w]
+    puts $channel [list source [file join $::root layout sabl.tcl]]
+    puts $channel "if {\[catch {$command} message\]} {puts \"refused: \$message\"} else {puts accepted}"
+    puts $channel "quit -noprompt"
+    close $channel
+    set ::env(FISBOX_MAG_DIR) [file normalize $::scratch]
+    try {
+        set output [exec magic -dnull -noconsole -rcfile $rc $probe </dev/null 2>@1]
+    } finally {
+        unset ::env(FISBOX_MAG_DIR)
+    }
+    set verdicts [regexp -all -inline -line {^(?:refused: .*|accepted)$} $output]
+    if {[llength $verdicts] != 1} {
+        error "no verdict from Magic: $output"
+    }
+    return [lindex $verdicts 0]
+}
+
+puts "width and site checks"
+
+test layout-3.1 {a device whose role and type the placement does not draw is refused} -body {
+    verdict "sabl::widths_checked fisbox_undrawn_1 [file join $root tests cases fisbox_undrawn_1.tcl]"
+} -result "refused: fisbox_undrawn_1: MN is 0.5 um in the description,\
+    the placement does not draw it (no precharge nmos)"
+
+test layout-3.2 {the widths of fisbox_and2_1 are accepted by the same probe} -body {
+    verdict "sabl::widths_checked fisbox_and2_1 [file join $root cells fisbox_and2_1.tcl]"
+} -result accepted
+
+test layout-3.3 {a cell width that is not a whole number of sites is refused and not saved} -body {
+    set case [file join $root tests cases layout fisbox_offsite_1.tcl]
+    list [verdict [list source $case]] [file exists [file join $scratch fisbox_offsite_1.mag]]
+} -result {{refused: fisbox_offsite_1: width 1.00 um is not a whole number of sites} 0}
+
+test layout-3.4 {a width of two sites is accepted by the same probe} -body {
+    verdict "fisbox::begin fisbox_twosites_1 0.96"
+} -result accepted
+
 cleanupTests

@@ -1,0 +1,14 @@
+# cell name without a drive strength
+kit ihp-sg13g2
+cell fisbox_inv "case: cell name without a drive strength"
+ports Q A VDD VSS
+
+input A
+output Q
+supply VDD
+ground VSS
+
+function Q {!A}
+
+device MP inverter pmos 0.5 0.13 {Q A VDD VDD}
+device MN inverter nmos 0.5 0.13 {Q A VSS VSS}

@@ -1,0 +1,14 @@
+# device without its nets
+kit ihp-sg13g2
+cell fisbox_deviceargs_1 "case: device without its nets"
+ports Q A VDD VSS
+
+input A
+output Q
+supply VDD
+ground VSS
+
+function Q {!A}
+
+device MP inverter pmos 0.5 0.13 {Q A VDD VDD}
+device MN inverter nmos 0.5 0.13

@@ -1,0 +1,14 @@
+# port listed twice
+kit ihp-sg13g2
+cell fisbox_porttwice_1 "case: port listed twice"
+ports Q A VDD VSS A
+
+input A
+output Q
+supply VDD
+ground VSS
+
+function Q {!A}
+
+device MP inverter pmos 0.5 0.13 {Q A VDD VDD}
+device MN inverter nmos 0.5 0.13 {Q A VSS VSS}

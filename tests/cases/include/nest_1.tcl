@@ -1,0 +1,2 @@
+# include level 1
+include nest_2.tcl

@@ -1,0 +1,2 @@
+# include level 2
+include nest_3.tcl

@@ -1,0 +1,2 @@
+# include level 3
+include nest_4.tcl

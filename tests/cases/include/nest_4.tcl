@@ -1,0 +1,2 @@
+# include level 4
+include nest_5.tcl

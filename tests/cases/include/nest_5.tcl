@@ -1,0 +1,3 @@
+# inverter devices at the innermost level
+device MP inverter pmos 0.5 0.13 {Q A VDD VDD}
+device MN inverter nmos 0.5 0.13 {Q A VSS VSS}
