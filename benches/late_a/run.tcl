@@ -33,10 +33,12 @@ set tries {
     xn150             {xn 1.5}
     xn200             {xn 2.0}
     xp025             {xp 0.25}
+    xp030             {xp 0.3}
     xp050             {xp 0.5}
     xp075             {xp 0.75}
     area_xn094        {n1 area xn 0.94}
     dummy_eq015       {n1 dummy eq 0.15}
+    dummy_xp030       {n1 dummy xp 0.3}
     dummy_xn094       {n1 dummy xn 0.94}
     dummy_xn094_eq015 {n1 dummy xn 0.94 eq 0.15}
     dummy_xn094_xp025 {n1 dummy xn 0.94 xp 0.25}
@@ -49,11 +51,13 @@ set roles {eq equaliser/nmos xn cross/nmos xp cross/pmos}
 set timed {together b_late a_late}
 
 # set the limits of a kept try and the skews of the alignment sweep in ns
-# A kept try may widen an nmos only up to one finger, because pSD.j limits
-# every NMOS finger of the drawn gates to 0.94 um.
+# A kept try keeps the widths that the 24-site placement draws: at least 0.3 um
+# for a contact, and at most 0.71 um for an NMOS in the centre, whose gate must
+# end 0.18 um above the CLK lane. The N1 dummy is the one device that the
+# placement has no room for yet.
 set limit_pct 1.0
 set delay_margin_ps 2.0
-set finger_um 0.94
+set drawable {xn {0.3 0.71} xp {0.3 0.42} eq {0.3 0.71}}
 set skews {0.025 0.05 0.1 0.2}
 
 proc progress {text} {
@@ -439,11 +443,11 @@ proc check {figures vdd} {
 
 # Keep the try that spreads least in fC with A late, among those that pass the
 # check, keep the other arrivals within the limit, are at most the margin
-# slower than the gate as drawn and widen no nmos past one finger
+# slower than the gate as drawn and keep to the drawable widths
 # The spread is compared in fC, not in percent, because a wider device lowers
 # the percentage with charge that does not depend on the data.
 proc choose {table} {
-    global tries limit_pct delay_margin_ps finger_um
+    global tries limit_pct delay_margin_ps drawable
     set base [dict get $table base]
     set kept ""
     dict for {name changes} $tries {
@@ -456,8 +460,10 @@ proc choose {table} {
                 set fit 0
             }
         }
-        foreach change {eq xn} {
-            if {[dict exists $changes $change] && [dict get $changes $change] > $finger_um} {
+        dict for {change range} $drawable {
+            lassign $range low high
+            if {[dict exists $changes $change]
+                    && ([dict get $changes $change] < $low || [dict get $changes $change] > $high)} {
                 set fit 0
             }
         }
