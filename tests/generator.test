@@ -12,8 +12,14 @@ cd $root
 source [file join $root gen views.tcl]
 
 set scratch [file join build tests generator]
-set gates {fisbox_and2_1 fisbox_xor2_1}
-set fillers {fisbox_tap_1 fisbox_fill_1}
+
+# Take the cells from the sign-off configuration, the library's one list
+source [file join $root gen cells.tcl]
+set gates [cells::gates signoff/fisbox.toml]
+set fillers [lmap cell [cells::list_of signoff/fisbox.toml] {
+    if {$cell in $gates} continue
+    set cell
+}]
 
 # Give each test an empty folder of its own
 proc workspace {name} {

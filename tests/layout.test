@@ -33,7 +33,9 @@ proc place {script} {
     }
 }
 
-set cells {fisbox_and2_1 fisbox_xor2_1 fisbox_tap_1 fisbox_fill_1}
+# Take the cells from the sign-off configuration, the library's one list
+source [file join $root gen cells.tcl]
+set cells [cells::list_of signoff/fisbox.toml]
 
 # Compare every committed layout with a fresh placement
 foreach cell $cells {
