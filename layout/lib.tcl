@@ -76,7 +76,8 @@ proc fisbox::finish {{class CORE}} {
     set path [file join $folder $name.mag]
     save $path
 
-    # Fix the timestamp so that the same script always writes the same file.
+    # Fix the timestamp at 0 so that the same script always writes the same
+    # file. Magic warns on every later load that the timestamp is zero.
     set channel [open $path r]
     set text [read $channel]
     close $channel

@@ -7,6 +7,9 @@ file mkdir [file join $root build gds] [file join $root build lef]
 addpath [file join $root layout]
 gds compress 0
 
+# Announce the zero timestamp warnings that every load below prints
+puts "views: the layouts are saved with timestamp 0, so Magic warns once for each as it loads it"
+
 foreach name $cells {
     load $name -silent
     select top cell

@@ -3,6 +3,16 @@
 package require Tcl 8.6
 package require tcltest 2.5
 
+# Stop at once without the kit, which several test files simulate or place with
+if {![info exists env(PDK_ROOT)]} {
+    puts "PDK_ROOT is not set, and the tests need the ihp-sg13g2 kit under it"
+    exit 1
+}
+if {![file isdirectory [file join $env(PDK_ROOT) ihp-sg13g2]]} {
+    puts "no ihp-sg13g2 under PDK_ROOT=$env(PDK_ROOT)"
+    exit 1
+}
+
 # Count the files that report a summary, so a file that dies early is noticed
 set reported 0
 trace add variable ::tcltest::numTests(Total) write {apply {args {incr ::reported}}}
@@ -20,7 +30,8 @@ proc tcltest::cleanupTestsHook {} {
         [expr {$numTestFiles - $::reported}]]
 }
 
-tcltest::configure -testdir [file dirname [file normalize [info script]]] -verbose bps
+# Print the error of every failing test as well as its result
+tcltest::configure -testdir [file dirname [file normalize [info script]]] -verbose bpse
 tcltest::configure {*}$argv
 tcltest::runAllTests
 

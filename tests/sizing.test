@@ -3,7 +3,7 @@
 package require Tcl 8.6
 package require tcltest 2.5
 namespace import ::tcltest::*
-configure -verbose bps
+configure -verbose bpse
 configure {*}$argv
 
 # Work from the repository root
@@ -44,6 +44,34 @@ proc outcome {script} {
         return [list error $result]
     }
     return [list ok $result]
+}
+
+# Set or clear a variable of the bench's environment, returning its old state
+# Tcl keeps an environment array in each interpreter and an unset in one does
+# not reach the other, so the bench's own array is changed here.
+proc bench_env {name args} {
+    set old [bench eval [list array get ::env $name]]
+    bench eval [list unset -nocomplain ::env($name)]
+    if {[llength $args]} {
+        bench eval [list set ::env($name) [lindex $args 0]]
+    }
+    return $old
+}
+
+proc restore_env {name old} {
+    bench eval [list unset -nocomplain ::env($name)]
+    bench eval [list array set ::env $old]
+}
+
+# Fail a test that simulates unless PDK_ROOT holds the kit
+proc need_kit {} {
+    if {![bench eval {info exists ::env(PDK_ROOT)}]} {
+        error "PDK_ROOT is not set, and this test simulates with the kit's models"
+    }
+    set kit [bench eval {set ::env(PDK_ROOT)}]
+    if {![file isdirectory [file join $kit ihp-sg13g2]]} {
+        error "no ihp-sg13g2 under PDK_ROOT=$kit"
+    }
 }
 
 # Give each test an empty folder of its own
@@ -232,39 +260,43 @@ test sizing-3.5 {a run without a log fails, naming the log} -body {
     list $status [string match "*[file join $folder chain.log]*" $message]
 } -result {error 1}
 
-test sizing-3.6 {a deck that ngspice refuses fails the sweep, naming the run} -body {
+test sizing-3.6 {a deck that ngspice refuses fails the sweep with ngspice's error} -body {
     set folder [workspace sizing-3.6]/broken
     file mkdir $folder
     file copy [file join $cases broken chain.cir] $folder
     outcome [list simulate_all [list $folder]]
-} -match glob -result {exit 1 {error: ngspice failed in broken: *}}
+} -result {exit 1 {error: ngspice failed in broken: unknown subckt: xa_t2 a_t2 a_t2_n rz 0 rz 0 clk vdd 0 sabl_nand}}
 
-test sizing-3.7 {a sweep without ngspice on the path fails} -setup {
-    set path $env(PATH)
-    set env(PATH) /usr/bin:/bin
+test sizing-3.7 {a sweep without ngspice on the path fails, naming ngspice} -setup {
+    set folder [workspace sizing-3.7]
+    set path [bench_env PATH $folder]
 } -body {
-    set folder [workspace sizing-3.7]/missing_tool
-    file mkdir $folder
-    file copy [file join $cases broken chain.cir] $folder
     outcome [list simulate_all [list $folder]]
 } -cleanup {
-    set env(PATH) $path
-} -match glob -result {exit 1 {error: ngspice failed in missing_tool: *}}
+    restore_env PATH $path
+} -result {exit 1 {error: ngspice is not on the PATH}}
 
 test sizing-3.8 {a kit without its .spiceinit fails, naming the file} -setup {
-    set kit $env(PDK_ROOT)
-    set env(PDK_ROOT) [workspace sizing-3.8]
+    set kit [bench_env PDK_ROOT [workspace sizing-3.8]]
 } -body {
     lassign [outcome [list write_deck ss_test ss [bench eval {set base_sizes}] 0]] \
         status message
     list $status [string match *.spiceinit* $message]
 } -cleanup {
-    set env(PDK_ROOT) $kit
+    restore_env PDK_ROOT $kit
 } -result {error 1}
 
 test sizing-3.9 {no candidate within the limit fails, naming the limit} -body {
     outcome [list choose {narrow {} wide {foot 1.0}} [table narrow 1.471 wide 1.500]]
 } -result {exit 1 {error: no candidate evaluates within 1.47 ns at ss}}
+
+test sizing-3.10 {a bench without PDK_ROOT fails, naming it} -setup {
+    set kit [bench_env PDK_ROOT]
+} -body {
+    outcome [list write_deck ss_test ss [bench eval {set base_sizes}] 0]
+} -cleanup {
+    restore_env PDK_ROOT $kit
+} -result {exit 1 {error: PDK_ROOT is not set}}
 
 puts "losing rails"
 
@@ -338,9 +370,82 @@ test sizing-5.3 {the header reports a clean tree when only results.txt differs} 
     bench eval [list set repo_dir $repo_dir]
 } -result 1
 
+puts "workers"
+
+test sizing-7.1 {FISBOX_WORKERS sets the number of decks run at once} -setup {
+    set saved [bench_env FISBOX_WORKERS 3]
+} -body {
+    outcome workers
+} -cleanup {
+    restore_env FISBOX_WORKERS $saved
+} -result {ok 3}
+
+test sizing-7.2 {without FISBOX_WORKERS every core runs a deck} -setup {
+    set saved [bench_env FISBOX_WORKERS]
+} -body {
+    expr {[outcome workers] eq [list ok [exec nproc]]}
+} -cleanup {
+    restore_env FISBOX_WORKERS $saved
+} -result 1
+
+test sizing-7.3 {a count that is no positive whole number fails, naming it} -setup {
+    set saved [bench_env FISBOX_WORKERS]
+} -body {
+    set outcomes {}
+    foreach count {0 -2 two 1.5 {} { 2}} {
+        bench_env FISBOX_WORKERS $count
+        lappend outcomes [outcome workers]
+    }
+    set outcomes
+} -cleanup {
+    restore_env FISBOX_WORKERS $saved
+} -result [list \
+    {exit 1 {error: FISBOX_WORKERS must be a positive whole number, not '0'}} \
+    {exit 1 {error: FISBOX_WORKERS must be a positive whole number, not '-2'}} \
+    {exit 1 {error: FISBOX_WORKERS must be a positive whole number, not 'two'}} \
+    {exit 1 {error: FISBOX_WORKERS must be a positive whole number, not '1.5'}} \
+    {exit 1 {error: FISBOX_WORKERS must be a positive whole number, not ''}} \
+    {exit 1 {error: FISBOX_WORKERS must be a positive whole number, not ' 2'}}]
+
+# Stand in for ngspice with a run that ends at the next event, recording how
+# many runs were going when each one started
+test sizing-7.4 {the sweep keeps FISBOX_WORKERS decks running and no more} -setup {
+    set saved [bench_env FISBOX_WORKERS]
+    bench eval {
+        set echo 0
+        rename launch ngspice_launch
+        proc launch {run_dir} {
+            incr ::running
+            lappend ::started $::running
+            after 0 {incr ::running -1}
+        }
+    }
+} -body {
+    set peaks {}
+    foreach count {1 3} {
+        bench_env FISBOX_WORKERS $count
+        bench eval {set ::started {}}
+        set result [outcome {simulate_all {d1 d2 d3 d4 d5}}]
+        if {[lindex $result 0] ne "ok"} {
+            error "the sweep stopped: [lindex $result end]"
+        }
+        set started [bench eval {set ::started}]
+        lappend peaks [llength $started] [tcl::mathfunc::max {*}$started]
+    }
+    set peaks
+} -cleanup {
+    bench eval {
+        rename launch {}
+        rename ngspice_launch launch
+        set echo 1
+    }
+    restore_env FISBOX_WORKERS $saved
+} -result {5 1 5 3}
+
 puts "eval_ns against the waveform (one ngspice run)"
 
 test sizing-6.1 {eval_ns matches the 50% crossings of the written waveform} -body {
+    need_kit
     set folder [workspace sizing-6.1]
     bench eval [list set build_dir $folder]
     set sizes [bench eval {dict merge $base_sizes {foot 1.88 invp 0.75 xp 0.35 invn 0.35}}]

@@ -33,7 +33,6 @@ set candidates {
     foot150_dpdn075_xn075         {foot 1.5 dpdn 0.75 xn 0.75}
 }
 set limit_ns 1.47
-set workers 4
 
 # set the timing of the two clock cycles in ns
 # The second evaluation is measured because the first one starts from the
@@ -203,6 +202,9 @@ proc write_deck {run corner sizes driven} {
     file mkdir $run_dir
 
     # copy the kit's .spiceinit and limit ngspice to one thread
+    if {![info exists ::env(PDK_ROOT)]} {
+        fail "PDK_ROOT is not set"
+    }
     set source [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     set init [open [file join $run_dir .spiceinit] w]
     puts $init [string trimright [fileutil::cat $source]]
@@ -247,8 +249,44 @@ proc write_deck {run corner sizes driven} {
     return $run_dir
 }
 
-# Run decks on a fixed number of workers, one ngspice process and run
-# folder each.
+# Count the decks run at once, from FISBOX_WORKERS or else the cores
+proc workers {} {
+    if {[info exists ::env(FISBOX_WORKERS)]} {
+        set count $::env(FISBOX_WORKERS)
+    } elseif {[catch {exec nproc} count]} {
+        fail "cannot count the cores ($count), set FISBOX_WORKERS"
+    }
+    if {![regexp {^[1-9][0-9]*$} $count]} {
+        fail "FISBOX_WORKERS must be a positive whole number, not '$count'"
+    }
+    return $count
+}
+
+# Search PATH directly, because auto_execok keeps its first answer
+proc on_path {tool} {
+    foreach folder [split $::env(PATH) :] {
+        set path [file join $folder $tool]
+        if {$folder ne "" && [file isfile $path] && [file executable $path]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Give the first error that ngspice logged, else the exit message
+proc run_error {run_dir message} {
+    set log [file join $run_dir chain.log]
+    if {[file isfile $log]} {
+        foreach line [split [fileutil::cat $log] \n] {
+            if {[regexp {^Error: (.*\S)} $line -> reason]} {
+                return $reason
+            }
+        }
+    }
+    return $message
+}
+
+# Run each deck as one ngspice process in its own run folder
 proc launch {run_dir} {
     set script "cd '$run_dir' && exec ngspice -b chain.cir > chain.log 2>&1"
     set channel [open [list | env PDK=ihp-sg13g2 sh -c $script] r]
@@ -264,18 +302,23 @@ proc collect {channel run_dir} {
     }
     fconfigure $channel -blocking 1
     if {[catch {close $channel} message]} {
-        lappend ::failures "[file tail $run_dir]: $message"
+        lappend ::failures "[file tail $run_dir]: [run_error $run_dir $message]"
     }
     progress "finished [file tail $run_dir]"
     incr ::running -1
 }
 
 proc simulate_all {run_dirs} {
+    if {![on_path ngspice]} {
+        fail "ngspice is not on the PATH"
+    }
+    set workers [workers]
+    progress "running at most $workers decks at once"
     set ::running 0
     set ::failures {}
     set queue $run_dirs
     while {[llength $queue] > 0 || $::running > 0} {
-        while {[llength $queue] > 0 && $::running < $::workers} {
+        while {[llength $queue] > 0 && $::running < $workers} {
             progress "starting [file tail [lindex $queue 0]]"
             launch [lindex $queue 0]
             set queue [lrange $queue 1 end]
