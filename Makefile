@@ -51,11 +51,10 @@ views: build
 		cp build/lef/$$cell.lef lef/ || exit 1; \
 	done
 
-SIZING_INPUTS := benches/sizing/run.tcl cells gen/views.tcl
 
 sizing: check-kit
 	mkdir -p build
-	FISBOX_REVISION="$(call revision,$(SIZING_INPUTS))" tclsh benches/sizing/run.tcl > build/sizing.txt
+	tclsh benches/sizing/run.tcl > build/sizing.txt
 	mv build/sizing.txt benches/sizing/results.txt
 
 # Rail balance of the extracted gates, kept as a short report

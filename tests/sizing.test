@@ -351,24 +351,37 @@ test sizing-5.2 {every candidate footer fits the 1.88 um drawn in two fingers} -
     set wide
 } -result {}
 
-test sizing-5.3 {the header reports a clean tree when only results.txt differs} -setup {
+test sizing-5.3 {the header names the last commit of the inputs, not a later one of the report} -setup {
     set folder [workspace sizing-5.3]
     set repo_dir [bench eval {set repo_dir}]
-    file mkdir [file join $folder benches sizing]
-    spit [file join $folder benches sizing run.tcl] "# bench\n"
-    spit [file join $folder benches sizing results.txt] "old\n"
+    foreach path {benches/sizing/run.tcl cells/fisbox_and2_1.tcl gen/views.tcl benches/sizing/results.txt} {
+        file mkdir [file dirname [file join $folder $path]]
+        spit [file join $folder $path] "# $path\n"
+    }
     exec git -C $folder init -q
-    exec git -C $folder add benches
-    exec git -C $folder -c user.name=bench -c user.email=bench@localhost \
-        commit -q -m bench
-    spit [file join $folder benches sizing results.txt] ""
+    exec git -C $folder add benches cells gen
+    exec git -C $folder -c user.name=bench -c user.email=bench@localhost commit -q -m inputs
+    set inputs [exec git -C $folder rev-parse --short HEAD]
+    spit [file join $folder benches sizing results.txt] "new\n"
+    exec git -C $folder -c user.name=bench -c user.email=bench@localhost commit -q -a -m report
     bench eval [list set repo_dir $folder]
 } -body {
-    set commit [exec git -C $folder rev-parse --short HEAD]
-    expr {[bench eval source_revision] eq "commit $commit"}
+    list [expr {[exec git -C $folder rev-parse --short HEAD] ne $inputs}] \
+        [expr {[bench eval source_revision] eq "inputs at commit $inputs"}]
 } -cleanup {
     bench eval [list set repo_dir $repo_dir]
-} -result 1
+} -result {1 1}
+
+test sizing-5.4 {the header says when an input has uncommitted changes} -setup {
+    set folder [file join $scratch sizing-5.3]
+    set repo_dir [bench eval {set repo_dir}]
+    spit [file join $folder cells fisbox_and2_1.tcl] "# changed\n"
+    bench eval [list set repo_dir $folder]
+} -body {
+    bench eval source_revision
+} -cleanup {
+    bench eval [list set repo_dir $repo_dir]
+} -result "inputs at commit $inputs with uncommitted changes"
 
 puts "workers"
 

@@ -400,17 +400,18 @@ proc choose {candidates table} {
     return $chosen
 }
 
+# Name the last commit that changed the bench's inputs, so that a rerun on a
+# clean checkout writes the committed report again
 proc source_revision {} {
     global repo_dir
-    if {[catch {exec git -C $repo_dir rev-parse --short HEAD} commit]} {
+    set inputs {benches/sizing/run.tcl cells gen/views.tcl}
+    if {[catch {exec git -C $repo_dir log -1 --format=%h -- {*}$inputs} commit] || $commit eq ""} {
         return "uncommitted tree"
     }
-    # the output file itself is rewritten while the bench runs
-    if {[exec git -C $repo_dir status --porcelain -- benches/sizing \
-            :!benches/sizing/results.txt] ne ""} {
-        return "commit $commit with uncommitted changes in benches/sizing"
+    if {[exec git -C $repo_dir status --porcelain -- {*}$inputs] ne ""} {
+        return "inputs at commit $commit with uncommitted changes"
     }
-    return "commit $commit"
+    return "inputs at commit $commit"
 }
 
 # run the sweep unless sourced by a test
