@@ -9,7 +9,10 @@ chain within 1.47 ns is kept. Both gates use the same widths.
 
 The figures below were made by ``make sizing`` (``tclsh
 benches/sizing/run.tcl``) on commit 727e48f, at ss and, for the chosen sizes,
-at tt. The full output is kept in ``benches/sizing/results.txt``.
+at tt, and the run with the inputs of commit f1c42ff gives the same figures.
+The full output is kept in ``benches/sizing/results.txt``, whose header names
+the last commit that changed the bench, the circuit descriptions or the view
+generator.
 
 The chain
 ---------
@@ -154,8 +157,9 @@ Run the bench from the top of the repository:
 
 ``PDK_ROOT`` must point to the folder that holds ``ihp-sg13g2``. The script
 writes one deck per run into its own folder under ``build/sizing/`` together
-with a copy of the kit's ``.spiceinit`` limited to one thread, and runs four
-ngspice processes at a time. Progress goes to standard error and the figures
+with a copy of the kit's ``.spiceinit`` limited to one thread, and runs as
+many ngspice processes at a time as the machine has cores, or
+``FISBOX_WORKERS`` if you set it. Progress goes to standard error and the figures
 to standard output as ``name = value`` lines. The script exits with status 1
 if an ngspice run fails, a measurement is missing, a rail check fails or no
 candidate meets the limit. A full run took 33 s on commit 727e48f with four workers.
