@@ -313,6 +313,9 @@ proc gate_charge::workers {} {
 
 # Run ngspice in every folder, one thread each and at most workers at once
 proc gate_charge::simulate {runs} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on the PATH"
+    }
     set limit [workers]
     set queue $runs
     set running {}

@@ -420,14 +420,16 @@ test gate_charge-3.5 {every measurement of a real log is required} -body {
 
 test gate_charge-3.6 {the bench's runs fail without ngspice on the PATH} -setup {
     set path $env(PATH)
-    set env(PATH) /usr/bin:/bin
+    set env(PATH) [workspace empty_path]
+    auto_reset
 } -body {
     set folder [workspace no_ngspice]
     fileutil::writeFile [file join $folder charge.cir] "* empty deck\n.end\n"
     outcome {gate_charge::simulate [list together $folder]}
 } -cleanup {
     set env(PATH) $path
-} -match glob -result {error {ngspice failed for together (*}}
+    auto_reset
+} -result {error {ngspice is not on the PATH}}
 
 test gate_charge-3.7 {the bench fails on a missing netlist, naming it} -body {
     set folder [workspace no_netlist]
