@@ -173,9 +173,11 @@ A reviewer with no part in the layout simulated the 25-site gates extracted
 by ``signoff extract`` (tt and ss) and checked the floorplan budget against
 the LEF views. The gates were then redrawn as 24-site gates of two mirrored
 halves (commit 802302b, see the user guide), and the reviewer's simulations
-were run again on their extraction. These simulations are the reviewer's own
-decks and are not committed; the figures below name the layout they were
-run on.
+were run again on their extraction. The reviewer's decks were never
+committed, so their figures cannot be run again, and each names the layout
+it was measured on. The late-input, start-up and CLK lane cases and the
+coupling of a free track are now benches in ``benches/review/``. Their
+figures below name the command, the corner and the commit they were run on.
 
 .. list-table::
    :header-rows: 1
@@ -200,10 +202,15 @@ run on.
        1.7 um jumper. On commit 802302b ``xa`` and ``xb`` carry 0.746 and
        0.734 fF (AND), and the reviewer's late-input cases (A or B late by
        0.25 and 0.5 ns at ss, 0.5 ns at tt, all four inputs, both gates)
-       give the right rail every time, the other rail staying below
-       0.032 V.
-     - The reviewer's decks on commit 802302b, not committed; the timing
-       bench that is to drive late inputs is ``bench:timing`` (not built).
+       gave the right rail every time, the other rail staying below
+       0.032 V. The same cases run by ``tclsh benches/review/late_input.tcl``
+       on commit 36ad0f3, at ss and tt, with each output rail loaded by one
+       gate input, give the right rail every time, and the other rail peaks
+       at 0.029 V (schematic 0.018 V).
+     - ``benches/review/late_input.tcl``, which fails when the right rail
+       does not reach 90 % of VDD or rises before the late rail, or when the
+       other rail reaches 10 % of VDD. The timing bench that is to drive
+       late inputs from gates is ``bench:timing`` (not built).
    * - 2
      - Supply charge of one extracted gate over its four inputs, whole
        cycles, 5 ps step: spread 14.9 % (AND) and 22.7 % (XOR) at ss, 13.1 %
@@ -221,10 +228,16 @@ run on.
      - The sizing chain with the extracted gates takes 1.662 ns at ss (late
        inputs on pin B), against 1.432 ns for the schematic.
      - high
-     - Still open. Not measured again on the 24-site gates; there, one
-       extracted gate with a late input takes at most 314 ps at ss from the
-       input to its output (AND, A late, A = 0, B = 1), against 243 ps for
-       the schematic and 380 ps for the 25-site gate.
+     - Still open. Not measured again on the 24-site gates. There, one
+       extracted gate with a late input took at most 314 ps at ss from the
+       input to its output (AND, A late, A = 0, B = 1) in the reviewer's
+       decks on commit 802302b, against 243 ps for the schematic and 380 ps
+       for the 25-site gate. After the A bars moved and the cross-coupled
+       NMOS and the equaliser were resized,
+       ``tclsh benches/review/late_input.tcl`` on commit 36ad0f3 gives at
+       most 266 ps at ss (XOR, A late, A = 0, B = 0) and 262 ps for the AND
+       in the reviewer's case, against 225 ps for the AND's schematic. At tt
+       the worst is 165 ps (schematic 142 ps).
      - ``review:extracted_chain``.
    * - 4
      - ``OUT`` has 2.14 fF and ``OUT_N`` 2.54 fF (``OUT_N`` couples 0.38 fF
@@ -249,7 +262,10 @@ run on.
        after 3.3 um.
      - medium
      - Fixed in the budget: a VSS wire runs between every two pairs.
-     - The floorplan budget page.
+     - The floorplan budget page. ``tclsh benches/review/track_coupling.tcl``
+       on commit 36ad0f3 gives 1.53 fF over 25 um (0.0611 fF/um) for two
+       minimum-width Metal1 wires 0.52 um apart, in the typical style of
+       the kit's Magic extraction.
    * - 7
      - ``Q`` and ``Q_N`` sit at opposite ends of the gate, so a mirrored T
        pair needs a matching detour on one rail; ``B`` and ``Q`` are reached
@@ -261,20 +277,59 @@ run on.
        alone.
      - ``cell:fisbox_sbox4``.
 
-Cases the reviewer worked with no fault on the 25-site gates: start-up from
-power-up with CLK low or high (no stuck or doubly high output after the first
-precharge); the CLK poly line (568 and 441 ohm to the two precharge
-transistors, 0.06 ps of skew, precharge done within 232 ps of a 2 ns
-half-period at ss); the arithmetic and tap distances of the floorplan budget;
-pin spots and CLK antenna area. On the 24-site gates only the start-up case
-was run again (see below); the CLK poly line was not. In the 24-site gates
-the two halves' CLK contacts are joined only by the poly lane under the
-NMOS, 8.5 um long.
+The reviewer also worked these cases on the 25-site gates and found no
+fault: start-up from power-up with CLK low or high (no stuck or doubly high
+output after the first precharge), the CLK poly line (568 and 441 ohm to the
+two precharge transistors, 0.06 ps of skew, precharge done within 232 ps of a
+2 ns half-period at ss), the arithmetic and tap distances of the floorplan
+budget, pin spots and CLK antenna area. The reviewer ran only the start-up
+case again on the 24-site gates. In the 24-site gates the two halves' CLK
+contacts are joined only by the poly lane under the NMOS, 8.5 um long.
 
-Start-up on the extracted 24-site gates of commit 802302b, ss, a 1 ns VDD
-ramp, a chain of three gates, with CLK low or high at power-up: no output
-is stuck or doubly high; with CLK high the outputs stay below 0.07 V until
-the first precharge, and every evaluation after it gives the right rail.
+``tclsh benches/review/clk_lane.tcl`` measures that lane at ss on commit
+36ad0f3. The kit's Magic rules give gate poly no sheet resistance, and
+signoff's ``parasitics = "rc"`` stops on these tapless gates because their
+NWell extracts as a net of its own. The bench therefore extracts a copy of
+each layout with Magic's extresist, using a copy of the kit's technology
+that adds the 7.0 ohm per square of GatPoly from the kit's typical ITF, and
+ties the NWell to VDD as the row's tap does. The CLK pin lies in the half
+of ``Q``, so the lane to the ``Q_N`` side has more than twice the resistance,
+and the skew is still under 1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - CLK lane at ss
+     - AND
+     - XOR
+   * - CLK pin to the ``Q`` precharge gate
+     - 270 ohm
+     - 270 ohm
+   * - CLK pin to the ``Q_N`` precharge gate
+     - 585 ohm
+     - 585 ohm
+   * - Skew between the two precharge gates
+     - 0.93 ps
+     - 0.94 ps
+   * - CLK fall to the discharged sense node at 90 % of VDD
+     - 252 ps
+     - 261 ps
+
+The reviewer's start-up deck ran on the extracted 24-site gates of commit
+802302b at ss, with a 1 ns VDD ramp, a chain of three gates and CLK low or
+high at power-up. It found no stuck or doubly high output, outputs below
+0.07 V with CLK high until the first precharge, and the right rail in every
+evaluation after it. ``tclsh benches/review/startup.tcl`` runs the same case
+on commit 36ad0f3 (AND, XOR and AND in a chain, 16 evaluations) and agrees
+that no output is stuck or doubly high and that every evaluation gives the
+right rail. While VDD ramps, both rails of every gate rise together, to at
+most 0.47 V with CLK high and 0.38 V with CLK low. With CLK high they are
+back to 0.09 V when the first precharge begins, 1 ns after the ramp, and
+every output is at 0 V when the first evaluation begins. The bench refuses
+an output that reaches half of VDD before the first evaluation or 10 % of
+VDD when it begins. The old deck's 0.07 V is not reproduced, and it is not
+known at which instant that deck measured it.
 
 Review of the 24-site gates
 ---------------------------

@@ -71,8 +71,10 @@ Channel budget
 
 The slices are stacked in the order ``y3, y2, y1, y0`` from the top. A pair in
 a channel takes two Metal1 tracks and a VSS wire beside it, because a pair
-never runs beside another pair's single rail. A free track is not enough: two
-Metal1 wires with one free track between them couple 0.061 fF/um, so a rail
+never runs beside another pair's single rail. A free track is not enough. Two
+minimum-width Metal1 wires with one free track between them (0.52 um apart)
+couple 0.061 fF/um in the typical style of the kit's Magic extraction
+(``tclsh benches/review/track_coupling.tcl`` on commit 36ad0f3), so a rail
 beside another pair breaks the 0.2 fF of ``coupling_balance`` after 3.3 um.
 With the Metal1 pitch of 0.34 um that is 1.02 um a pair.
 
