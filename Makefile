@@ -19,7 +19,7 @@ define revision
 $$(git log -1 --format=%h -- $(1))$$(git diff --quiet HEAD -- $(1) || echo ' with uncommitted changes')
 endef
 
-.PHONY: all layouts build views library sizing rails test unit signoff check-kit clean
+.PHONY: all layouts build views sizing rails review test unit signoff check-kit clean
 
 all: layouts views sizing rails
 
@@ -69,6 +69,14 @@ rails: check-kit
 		tclsh benches/rails.tcl build/extracted/$$cell.spice Q/Q_N A/A_N B/B_N || exit 1; \
 	  done; } > build/rails.txt
 	mv build/rails.txt benches/rails_cells.txt
+
+# Review benches on the extracted gates, figures of the design review
+review: check-kit
+	signoff extract $(CONFIG) $(GATES)
+	tclsh benches/review/late_input.tcl
+	tclsh benches/review/startup.tcl
+	tclsh benches/review/clk_lane.tcl
+	tclsh benches/review/track_coupling.tcl
 
 unit: check-kit
 	tclsh tests/all.tcl
