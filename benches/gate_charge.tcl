@@ -340,28 +340,36 @@ proc gate_charge::simulate {runs} {
     }
 }
 
-proc gate_charge::main {argv} {
-    set corner ""
-    set netlist ""
-    set dir ""
-    set cell ""
+# Options of the bench and of its comparisons: corner, netlist, dir and cell
+proc gate_charge::options {argv usage} {
+    set options {corner "" netlist "" dir "" cell ""}
     while {[llength $argv]} {
         set argv [lassign $argv word]
         switch -- $word {
-            -corner {set argv [lassign $argv corner]}
-            -netlist {set argv [lassign $argv netlist]}
-            -dir {set argv [lassign $argv dir]}
-            default {
-                if {$cell ne "" || [string match -* $word]} {
-                    error "usage: gate_charge.tcl ?-corner tt|ss? ?-netlist F? ?-dir D? CELL"
+            -corner - -netlist - -dir {
+                if {![llength $argv]} {
+                    error "usage: $usage"
                 }
-                set cell $word
+                set argv [lassign $argv value]
+                dict set options [string range $word 1 end] $value
+            }
+            default {
+                if {[dict get $options cell] ne "" || [string match -* $word]} {
+                    error "usage: $usage"
+                }
+                dict set options cell $word
             }
         }
     }
-    if {$cell eq ""} {
-        error "usage: gate_charge.tcl ?-corner tt|ss? ?-netlist F? ?-dir D? CELL"
+    if {[dict get $options cell] eq ""} {
+        error "usage: $usage"
     }
+    return $options
+}
+
+proc gate_charge::main {argv} {
+    set options [options $argv "gate_charge.tcl ?-corner tt|ss? ?-netlist F? ?-dir D? CELL"]
+    dict with options {}
 
     # take the corner, netlist and folder from the sign-off run where it gives them
     if {[info exists ::env(SIGNOFF_HEADER)] && $corner eq ""} {

@@ -161,26 +161,10 @@ proc gate_charge_driven::figures {charges} {
 proc gate_charge_driven::main {argv} {
     variable root
     variable driver
-    set corner ss
-    set netlist ""
-    set dir ""
-    set cell ""
-    while {[llength $argv]} {
-        set argv [lassign $argv word]
-        switch -- $word {
-            -corner {set argv [lassign $argv corner]}
-            -netlist {set argv [lassign $argv netlist]}
-            -dir {set argv [lassign $argv dir]}
-            default {
-                if {$cell ne "" || [string match -* $word]} {
-                    error "usage: gate_charge_driven.tcl ?-corner C? ?-netlist F? ?-dir D? CELL"
-                }
-                set cell $word
-            }
-        }
-    }
-    if {$cell eq ""} {
-        error "usage: gate_charge_driven.tcl ?-corner C? ?-netlist F? ?-dir D? CELL"
+    set options [gate_charge::options $argv "gate_charge_driven.tcl ?-corner C? ?-netlist F? ?-dir D? CELL"]
+    dict with options {}
+    if {$corner eq ""} {
+        set corner ss
     }
     if {$netlist eq ""} {
         set netlist [file join $root build extracted $cell.spice]
