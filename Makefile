@@ -58,7 +58,7 @@ sizing: check-kit
 	mv build/sizing.txt benches/sizing/results.txt
 
 # Rail balance of the extracted gates, kept as a short report
-RAILS_INPUTS := benches/rails.tcl cells layout
+RAILS_INPUTS := benches/rails.tcl layout/*.mag spice/*.spice
 
 rails: check-kit
 	mkdir -p build
