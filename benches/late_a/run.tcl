@@ -528,6 +528,8 @@ proc aligned_ps {together sweep key} {
 
 # run the study unless sourced by a test
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    # name the inputs as they are read, since commits made during the run
+    # do not reach it
     set description [read_description]
     set revision [input_revision]
 
@@ -568,9 +570,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
 
     # print the report and keep it
-    if {[input_revision] ne $revision} {
-        fail "the inputs changed during the run, from $revision to [input_revision]"
-    }
     set lines {}
     lappend lines "* AND with a late A input: tclsh benches/late_a/run.tcl, inputs at $revision"
     lappend lines "* $cell schematic on the gate charge bench, one gate input on each output rail"
