@@ -134,9 +134,11 @@ test leaf-limits-9 {a line that is no key and value is an error, naming it} -bod
     spec_limit tests/cases/limits/unparsed.toml rail_balance
 } -returnCodes error -result {tests/cases/limits/unparsed.toml:4: unparsed line: max 0.2}
 
-# Extract both gates once with the sign-off tool
-puts "extracting the gates"
-exec signoff extract signoff/fisbox.toml fisbox_and2_1 fisbox_xor2_1 2>@1
+# Extract every gate of the library once with the sign-off tool
+source [file join $root gen cells.tcl]
+set gates [cells::gates signoff/fisbox.toml]
+puts "extracting $gates"
+exec signoff extract signoff/fisbox.toml {*}$gates 2>@1
 
 # Read the figures that the rails measurement prints
 proc figures {netlist pairs} {
@@ -158,7 +160,7 @@ proc pin_within {values pair} {
     expr {[dict get $values $pair.delta_ff] <= $::pin_limit}
 }
 
-foreach cell {fisbox_and2_1 fisbox_xor2_1} {
+foreach cell $gates {
     set values [figures build/extracted/$cell.spice $pairs]
     dict for {name row} $spec_rows {
         test leaf-$cell-$name "$cell $name is within the max of $row" -body {

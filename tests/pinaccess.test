@@ -82,7 +82,8 @@ proc outcome {run} {
 }
 
 # The committed gates, in every orientation, Metal2 phase and row
-foreach cell {fisbox_and2_1 fisbox_xor2_1} {
+source [file join $root gen cells.tcl]
+foreach cell [cells::gates signoff/fisbox.toml] {
     test pinaccess-1.$cell "lef/$cell.lef has pin access in all 112 placements" -body {
         puts "  sweeping lef/$cell.lef"
         outcome [sweep lef/$cell.lef]
