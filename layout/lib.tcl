@@ -6,6 +6,16 @@ namespace eval fisbox {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+# Circuit description of a cell, from FISBOX_CELLS_DIR when it is set
+proc fisbox::description {cell} {
+    variable root
+    set folder [file join $root cells]
+    if {[info exists ::env(FISBOX_CELLS_DIR)]} {
+        set folder $::env(FISBOX_CELLS_DIR)
+    }
+    return [file join $folder $cell.tcl]
+}
+
 # Paint one rectangle, coordinates in um
 proc fisbox::rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um

@@ -204,7 +204,7 @@ proc sabl::draw {cell} {
     variable bline
     variable bridge
 
-    lassign [widths_checked $cell [file join $fisbox::root cells $cell.tcl]] w tops
+    lassign [widths_checked $cell [fisbox::description $cell]] w tops
 
     fisbox::begin $cell [expr {$sites * $fisbox::site}]
     fisbox::frame
