@@ -1,0 +1,743 @@
+#!/usr/bin/env tclsh
+# Sizing on extracted gates
+
+package require Tcl 8.6
+package require fileutil
+
+namespace eval sizing_extracted {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable build [file join $root build sizing_extracted]
+    variable gates {fisbox_and2_1 fisbox_xor2_1}
+
+    # candidate sizings, each a dict of w_ROLE overrides of cells/sabl_common.tcl in um
+    variable candidates {
+        drawn                {}
+        invp110              {invp 1.10}
+        invp110_dpdn071      {invp 1.10 dpdn 0.71}
+        invp110_xp030        {invp 1.10 xp 0.30}
+        invp110_xp030_invn094 {invp 1.10 xp 0.30 invn 0.94}
+    }
+
+    # slow corner of the specification
+    variable corner {lib mos_ss vdd 1.08 temp 125}
+
+    # clock timing in ns
+    # The high phase is longer than the drawn gates need, so that a slow
+    # candidate is still measured instead of losing its outputs at CLK fall.
+    variable start 1.0
+    variable high 4.0
+    variable low 2.0
+    variable edge 0.06
+    variable step_ps 5
+
+    # input sequence: a warm-up cycle, then the 16 measured inputs
+    variable warmup 15
+    variable inputs {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+    # a rail that must stay low stays under this fraction of VDD
+    variable low_fraction 0.1
+
+    # budget wire of every rail between gates: a Metal1 rail of the channel
+    # pitch, between its partner rail and a VSS wire, as long as a channel
+    variable wire_width 0.16
+    variable wire_pitch 0.34
+    variable wire_length 27.84
+
+    # gates of equation (1) in evaluation order: output, cell, pin A, pin B
+    # The late input of each XOR (T1 to T4) and y1 of T4 go to pin B.
+    variable sbox {
+        t1 and x3 x2
+        t2 and x2 x1
+        y3 xor x1 t1
+        y2 xor x0 t2
+        t3 and y3 y2
+        y1 xor x3 t3
+        t4 and y2 y1
+        y0 xor x2 t4
+    }
+    variable outputs {y0 y1 y2 y3}
+    variable ports {x0 x1 x2 x3}
+}
+
+proc sizing_extracted::progress {text} {
+    puts stderr $text
+    flush stderr
+}
+
+proc sizing_extracted::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# Common description with the overrides of one candidate
+proc sizing_extracted::common_text {text overrides} {
+    foreach {role width} $overrides {
+        if {![regexp -line "^set w_$role\\s" $text]} {
+            error "unknown sizing role '$role', expected one of [join [roles $text] {, }]"
+        }
+        if {![is_number $width] || $width <= 0} {
+            error "the width of $role must be a positive number of um, not '$width'"
+        }
+        regsub -line "^set w_$role\\s+\\S+" $text [format "set w_%-5s %s" $role $width] text
+    }
+    return $text
+}
+
+proc sizing_extracted::roles {text} {
+    return [lmap {- role} [regexp -all -line -inline {^set w_(\w+)\s} $text] {set role}]
+}
+
+# Write the descriptions of one candidate into its own folder
+proc sizing_extracted::write_descriptions {folder overrides} {
+    variable root
+    variable gates
+    set cells [file join $folder cells]
+    file mkdir $cells
+    foreach cell $gates {
+        file copy -force [file join $root cells $cell.tcl] $cells
+    }
+    set text [fileutil::cat [file join $root cells sabl_common.tcl]]
+    fileutil::writeFile [file join $cells sabl_common.tcl] [common_text $text $overrides]
+    return $cells
+}
+
+# Draw both gates from the candidate's descriptions with the layout generator
+proc sizing_extracted::draw {folder} {
+    variable root
+    variable gates
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    file mkdir [file join $folder layout]
+    foreach cell $gates {
+        set log [file join $folder draw_$cell.log]
+        set script [file join $root layout $cell.tcl]
+        set command [list env FISBOX_CELLS_DIR=[file join $folder cells] FISBOX_MAG_DIR=[file join $folder layout] \
+            sh -c "exec magic -dnull -noconsole -rcfile '$rc' '$script' < /dev/null > '$log' 2>&1"]
+        if {[catch {exec {*}$command} message]} {
+            error "$cell: Magic failed ($message), see $log"
+        }
+        set text [fileutil::cat $log]
+        if {![regexp -line "^layout: $cell .*\$" $text line]} {
+            set reason [lindex [regexp -all -inline -line {^.*error.*$} $text] 0]
+            error "$cell: not drawn ($reason), see $log"
+        }
+        progress "  $line"
+    }
+}
+
+# Write the candidate's schematics with the view generator
+proc sizing_extracted::schematics {folder} {
+    variable root
+    variable gates
+    set paths [lmap cell $gates {file join $folder cells $cell.tcl}]
+    if {[catch {exec tclsh [file join $root gen views.tcl] -out $folder {*}$paths 2>@1} message]} {
+        error "the view generator failed: $message"
+    }
+}
+
+# Sign-off configuration that extracts the candidate's gates
+proc sizing_extracted::configuration {folder name} {
+    variable root
+    variable gates
+    set relative [string range $folder [string length $root/] end]
+    set cells [join [lmap cell $gates {format {"%s"} $cell}] {, }]
+    set text [join [list \
+        "# sizing candidate $name" \
+        {include = "signoff/fisbox.limits.toml"} \
+        "name = \"sizing_$name\"" \
+        "" \
+        {[library]} \
+        "cells = \[$cells\]" \
+        "layout = \"$relative/layout/{cell}.mag\"" \
+        "schematic = \"$relative/spice/{cell}.spice\"" \
+        {tap = "fisbox_tap_1"} \
+        "" \
+        {[[cell]]} \
+        {name = "fisbox_tap_1"} \
+        {layout = "layout/fisbox_tap_1.mag"} \
+        {schematic = "spice/fisbox_tap_1.spice"}] \n]
+    set path [file join $folder signoff.toml]
+    fileutil::writeFile $path $text\n
+    return $relative/signoff.toml
+}
+
+# Extract both gates into the candidate folder
+proc sizing_extracted::extract {folder name} {
+    variable root
+    variable gates
+    set config [configuration $folder $name]
+    set log [file join $folder extract.log]
+    set command [list sh -c "cd '$root' && exec signoff extract -j 1 --to '$folder/extracted' --out '$folder/signoff' '$config' $gates > '$log' 2>&1"]
+    if {[catch {exec {*}$command} message]} {
+        error "signoff extract failed ($message), see $log"
+    }
+    foreach cell $gates {
+        set netlist [file join $folder extracted $cell.spice]
+        if {![file isfile $netlist]} {
+            error "signoff extract wrote no $netlist, see $log"
+        }
+    }
+}
+
+# Width of a drawn gate in sites, from its FIXED_BBOX in 5 nm units
+proc sizing_extracted::sites {mag} {
+    set text [fileutil::cat $mag]
+    if {![regexp -line {^magscale 1 2$} $text]} {
+        error "$mag: expected magscale 1 2"
+    }
+    if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x1 y1 x2 y2]} {
+        error "$mag: no FIXED_BBOX"
+    }
+    set width [expr {($x2 - $x1) * 0.005}]
+    set count [expr {$width / 0.48}]
+    if {abs($count - round($count)) > 1e-6} {
+        error "$mag: width $width um is not a whole number of sites"
+    }
+    return [expr {round($count)}]
+}
+
+# Total transistor width of one gate in um
+proc sizing_extracted::total_width {description} {
+    set sum 0.0
+    foreach device [dict get [views::read_cell $description] devices] {
+        set sum [expr {$sum + [dict get $device w]}]
+    }
+    return $sum
+}
+
+# Capacitance of the budget rail in fF: Magic extracts the channel's VSS
+# wire, the rail, its partner and the next VSS wire with the kit's rules
+proc sizing_extracted::wire_ff {folder} {
+    variable wire_width
+    variable wire_pitch
+    variable wire_length
+    file delete -force $folder
+    file mkdir $folder
+    set lines {"crashbackups stop" "drc off" "load rail_wire -silent"}
+    foreach net {VSS R R_N VSS2} track {0 1 2 3} {
+        set y1 [expr {$track * $wire_pitch}]
+        lappend lines "box values 0um ${y1}um ${wire_length}um [expr {$y1 + $wire_width}]um" \
+            "paint metal1" "label $net c metal1"
+    }
+    lappend lines "select top cell" "extract do local" "extract all" \
+        "ext2spice cthresh 0" "ext2spice -o rail_wire.spice" \
+        {puts "extracted: rail_wire"} "quit -noprompt"
+    fileutil::writeFile [file join $folder draw.tcl] [join $lines \n]\n
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set command [list sh -c "cd '$folder' && exec magic -dnull -noconsole -rcfile '$rc' draw.tcl < /dev/null > draw.log 2>&1"]
+    if {[catch {exec {*}$command} message]} {
+        error "Magic failed on the budget rail ($message), see [file join $folder draw.log]"
+    }
+    return [rail_ff [file join $folder rail_wire.spice] R]
+}
+
+# Sum of every capacitor on one net of an extracted netlist, in fF
+proc sizing_extracted::rail_ff {path net} {
+    if {![file isfile $path]} {
+        error "no netlist $path"
+    }
+    set scale {f 1.0 p 1e3 a 1e-3}
+    set sum 0.0
+    set found 0
+    set number 0
+    foreach line [split [fileutil::cat $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase C* [lindex $words 0]]} {
+            continue
+        }
+        lassign $words name a b value
+        if {$net ni [list $a $b]} {
+            continue
+        }
+        if {![regexp {^([0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?)([fpa])$} $value -> amount unit]} {
+            error "$path:$number: cannot read the capacitance in '$line'"
+        }
+        set sum [expr {$sum + $amount * [dict get $scale $unit]}]
+        incr found
+    }
+    if {$found == 0} {
+        error "$path: no capacitor on $net"
+    }
+    return $sum
+}
+
+# Values of every gate output and port of equation (1) for input x3 x2 x1 x0
+proc sizing_extracted::sbox_values {value} {
+    variable sbox
+    set values {}
+    foreach port {x0 x1 x2 x3} bit {0 1 2 3} {
+        dict set values $port [expr {($value >> $bit) & 1}]
+    }
+    foreach {out cell a b} $sbox {
+        set va [dict get $values $a]
+        set vb [dict get $values $b]
+        dict set values $out [expr {$cell eq "and" ? $va & $vb : $va ^ $vb}]
+    }
+    return $values
+}
+
+proc sizing_extracted::clock_rise {cycle} {
+    variable start
+    variable high
+    variable low
+    return [expr {$start + $cycle * ($high + $low)}]
+}
+
+proc sizing_extracted::clock_fall {cycle} {
+    variable high
+    return [expr {[clock_rise $cycle] + $high}]
+}
+
+# Every cycle's input, the warm-up first
+proc sizing_extracted::cycles {} {
+    variable warmup
+    variable inputs
+    return [concat $warmup $inputs]
+}
+
+# Piecewise-linear source that is high in the given cycles
+proc sizing_extracted::pwl {cycles vdd} {
+    variable edge
+    set points {0 0}
+    foreach cycle $cycles {
+        set rise [clock_rise $cycle]
+        set fall [clock_fall $cycle]
+        lappend points [format %.4fn $rise] 0 [format %.4fn [expr {$rise + $edge}]] $vdd \
+            [format %.4fn $fall] $vdd [format %.4fn [expr {$fall + $edge}]] 0
+    }
+    return "PWL([join $points])"
+}
+
+# Port order of a subcircuit in a netlist
+proc sizing_extracted::ports {netlist cell} {
+    foreach line [split [fileutil::cat $netlist] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> names]} {
+            return [regexp -all -inline {\S+} $names]
+        }
+    }
+    error "$netlist: no subcircuit $cell"
+}
+
+proc sizing_extracted::instance {name cell ports nets} {
+    set line "X$name"
+    foreach port $ports {
+        if {![dict exists $nets $port]} {
+            error "$cell: no net for port $port"
+        }
+        append line " " [dict get $nets $port]
+    }
+    return "$line $cell"
+}
+
+# Names of the measurements of one deck
+proc sizing_extracted::measurement_names {} {
+    variable sbox
+    set names {}
+    set count [llength [cycles]]
+    for {set cycle 1} {$cycle < $count} {incr cycle} {
+        lappend names clk_$cycle clk_slew_$cycle
+        foreach {out cell a b} $sbox {
+            lappend names ${out}_rise_$cycle ${out}_stray_$cycle
+        }
+    }
+    return $names
+}
+
+# Deck of the eight gates joined by equation (1) at ss
+proc sizing_extracted::deck {netlists wire_ff} {
+    variable corner
+    variable sbox
+    variable outputs
+    variable ports
+    variable step_ps
+    dict with corner {}
+    set half [expr {$vdd / 2.0}]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set lines [list "* eight extracted gates of equation (1) at ss" \
+        ".lib [file join $models cornerMOSlv.lib] $lib" ".temp $temp" \
+        ".include $stdcells"]
+    foreach cell [dict keys $netlists] {
+        lappend lines ".include [file normalize [dict get $netlists $cell]]"
+    }
+    set pins [dict create and [ports [dict get $netlists fisbox_and2_1] fisbox_and2_1] \
+        xor [ports [dict get $netlists fisbox_xor2_1] fisbox_xor2_1]]
+    set count [llength [cycles]]
+    set every {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend every $cycle
+    }
+
+    # supply, the ideal clock and the kit buffer that drives CLK
+    lappend lines "" "VDD vdd 0 $vdd" "VLOAD vload 0 $vdd"
+    lappend lines "VCLKIN clk_in 0 [pwl $every $vdd]" "VRZ rz 0 [pwl $every $vdd]"
+    lappend lines "XCLK clk clk_in vdd 0 sg13g2_buf_8"
+
+    # port pairs from SABL ANDs on the same clock, their B pair set as a follower
+    foreach port $ports {
+        foreach rail [list $port ${port}_n] sense {1 0} {
+            set high {}
+            foreach value [cycles] cycle $every {
+                if {[dict get [sbox_values $value] $port] == $sense} {
+                    lappend high $cycle
+                }
+            }
+            lappend lines "VIN_$rail in_$rail 0 [pwl $high $vdd]"
+        }
+        lappend lines [instance drive_$port fisbox_and2_1 [dict get $pins and] \
+            [dict create Q $port Q_N ${port}_n A in_$port A_N in_${port}_n B rz B_N 0 CLK clk VDD vdd VSS 0]]
+    }
+
+    # the eight gates
+    foreach {out cell a b} $sbox {
+        lappend lines [instance $out fisbox_${cell}2_1 [dict get $pins $cell] \
+            [dict create Q $out Q_N ${out}_n A $a A_N ${a}_n B $b B_N ${b}_n CLK clk VDD vdd VSS 0]]
+    }
+
+    # a gate input on each output pair, clocked and supplied apart
+    foreach out $outputs {
+        lappend lines [instance load_$out fisbox_and2_1 [dict get $pins and] \
+            [dict create Q load_$out Q_N load_${out}_n A $out A_N ${out}_n B rz B_N 0 CLK rz VDD vload VSS 0]]
+    }
+
+    # the budget wire on every rail between gates
+    foreach net [concat $ports [lmap {out cell a b} $sbox {set out}]] {
+        foreach rail [list $net ${net}_n] {
+            lappend lines [format "CW_%s %s 0 %.4ff" $rail $rail $wire_ff]
+        }
+    }
+
+    # measure every cycle after the warm-up
+    lappend lines "" ".control" "set num_threads=1" \
+        "tran ${step_ps}p [format %.4fn [clock_rise $count]] 0 ${step_ps}p"
+    for {set cycle 1} {$cycle < $count} {incr cycle} {
+        set values [sbox_values [lindex [cycles] $cycle]]
+        set from [format %.4fn [clock_rise $cycle]]
+        set to [format %.4fn [clock_fall $cycle]]
+        lappend lines "meas tran clk_$cycle when v(clk)=$half rise=1 td=$from"
+        lappend lines [format "meas tran clk_slew_%d trig v(clk) val=%.4f rise=1 td=%s targ v(clk) val=%.4f rise=1 td=%s" \
+            $cycle [expr {0.2 * $vdd}] $from [expr {0.8 * $vdd}] $from]
+        foreach {out cell a b} $sbox {
+            lassign [expr {[dict get $values $out] ? [list $out ${out}_n] : [list ${out}_n $out]}] right wrong
+            lappend lines "meas tran ${out}_rise_$cycle when v($right)=$half rise=1 td=$from"
+            lappend lines "meas tran ${out}_stray_$cycle max v($wrong) from=$from to=$to"
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Measurements of one ngspice log: every expected name must print a number
+proc sizing_extracted::measurements {text names context} {
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z][a-z0-9_]*)\s+=\s*(\S*)} $line -> name value] && $name in $names} {
+            if {![is_number $value]} {
+                error "$context: measurement $name is not a number: '$value'"
+            }
+            if {[dict exists $values $name]} {
+                error "$context: measurement $name is printed twice"
+            }
+            dict set values $name $value
+        } elseif {[regexp {^\s*meas\s+tran\s+([a-z][a-z0-9_]*)\s.*failed!\s*$} $line -> name] && $name in $names} {
+            error "$context: ngspice could not measure $name"
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$context: no measurement $name in the ngspice output"
+        }
+    }
+    return $values
+}
+
+# A rail that must stay low stays under the low fraction of VDD
+proc sizing_extracted::check_low {name level vdd} {
+    variable low_fraction
+    if {$level >= $low_fraction * $vdd} {
+        error [format "%s reached %.4f V, not under %.0f %% of VDD" $name $level [expr {100 * $low_fraction}]]
+    }
+}
+
+# Evaluation time of every measured cycle in ns, after checking each gate:
+# its right rail rises before CLK falls and its other rail stays low
+proc sizing_extracted::evaluations {values vdd context} {
+    variable sbox
+    variable outputs
+    set count [llength [cycles]]
+    set times {}
+    for {set cycle 1} {$cycle < $count} {incr cycle} {
+        set input [lindex [cycles] $cycle]
+        set clk [dict get $values clk_$cycle]
+        set last 0.0
+        foreach {out cell a b} $sbox {
+            set rise [dict get $values ${out}_rise_$cycle]
+            if {$rise > [clock_fall $cycle] * 1e-9} {
+                error [format "%s: input %d: %s did not rise before CLK fell" $context $input $out]
+            }
+            check_low "$context: input $input: the low rail of $out" [dict get $values ${out}_stray_$cycle] $vdd
+            if {$out in $outputs} {
+                set last [expr {max($last, $rise)}]
+            }
+        }
+        lappend times $input [expr {($last - $clk) * 1e9}]
+    }
+    return $times
+}
+
+# Worst evaluation time over the inputs, and the input that gives it
+proc sizing_extracted::worst {times} {
+    if {[llength $times] == 0} {
+        error "no evaluation times"
+    }
+    set worst ""
+    foreach {input time} $times {
+        if {![is_number $time]} {
+            error "evaluation time of input $input is not a number: '$time'"
+        }
+        if {$worst eq "" || $time > $worst} {
+            set worst $time
+            set at $input
+        }
+    }
+    return [list $worst $at]
+}
+
+# Mean CLK slew of the measured cycles in ns
+proc sizing_extracted::clock_slew {values} {
+    set count [llength [cycles]]
+    set sum 0.0
+    for {set cycle 1} {$cycle < $count} {incr cycle} {
+        set sum [expr {$sum + [dict get $values clk_slew_$cycle]}]
+    }
+    return [expr {1e9 * $sum / ($count - 1)}]
+}
+
+# Gate charge figures printed by benches/gate_charge.tcl
+proc sizing_extracted::gate_charge_figures {text context} {
+    set names {ned_pct ned_a_late_pct mean_fc}
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+)\s+=\s*(\S*)} $line -> name value] && $name in $names} {
+            if {![is_number $value]} {
+                error "$context: $name is not a number: '$value'"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "$context: the gate charge bench printed no $name"
+        }
+    }
+    return $figures
+}
+
+# Number of runs at once: FISBOX_WORKERS, else the number of cores
+proc sizing_extracted::workers {} {
+    if {[info exists ::env(FISBOX_WORKERS)]} {
+        set count $::env(FISBOX_WORKERS)
+    } elseif {[catch {exec nproc} count]} {
+        error "cannot count the cores ($count), set FISBOX_WORKERS"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "FISBOX_WORKERS must be a positive whole number, not '$count'"
+    }
+    return $count
+}
+
+# Run shell commands, one core each and at most the worker count at once
+proc sizing_extracted::run_all {jobs} {
+    set limit [workers]
+    progress "running [expr {[llength $jobs] / 2}] jobs, at most $limit at once"
+    set queue $jobs
+    set running {}
+    set failed {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] / 2 < $limit} {
+            set queue [lassign $queue name script]
+            progress "starting $name"
+            lappend running $name [open [list | env PDK=ihp-sg13g2 FISBOX_WORKERS=1 sh -c $script] r]
+        }
+
+        # wait for the oldest job
+        set running [lassign $running name channel]
+        read $channel
+        if {[catch {close $channel} message]} {
+            lappend failed "$name ($message)"
+        }
+        progress "finished $name"
+    }
+    if {[llength $failed]} {
+        error "failed: [join $failed {; }]"
+    }
+}
+
+# Name the last commit that changed the bench's inputs, so that a rerun on a
+# clean checkout writes the committed report again
+proc sizing_extracted::source_revision {} {
+    variable root
+    set inputs {benches/sizing_extracted/run.tcl benches/gate_charge.tcl cells gen/views.tcl
+        layout/lib.tcl layout/sabl.tcl layout/fisbox_and2_1.tcl layout/fisbox_xor2_1.tcl
+        layout/fisbox_tap_1.mag spice/fisbox_tap_1.spice signoff/fisbox.limits.toml}
+    if {[catch {exec git -C $root log -1 --format=%h -- {*}$inputs} commit] || $commit eq ""} {
+        return "uncommitted tree"
+    }
+    if {[exec git -C $root status --porcelain -- {*}$inputs] ne ""} {
+        return "inputs at commit $commit with uncommitted changes"
+    }
+    return "inputs at commit $commit"
+}
+
+# Prepare one candidate: descriptions, layouts, schematics, extraction and decks
+proc sizing_extracted::prepare {name overrides wire_ff} {
+    variable build
+    variable gates
+    variable root
+    set folder [file join $build $name]
+    file delete -force $folder
+    file mkdir $folder
+    progress "$name: [expr {[llength $overrides] ? $overrides : {no overrides}}]"
+    write_descriptions $folder $overrides
+    draw $folder
+    schematics $folder
+    extract $folder $name
+
+    # write the Sbox deck and its run folder
+    set netlists {}
+    foreach cell $gates {
+        dict set netlists $cell [file join $folder extracted $cell.spice]
+    }
+    set run [file join $folder sbox]
+    file mkdir $run
+    set init [fileutil::cat [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
+    fileutil::writeFile [file join $run .spiceinit] "[string trimright $init]\nset num_threads=1\n"
+    fileutil::writeFile [file join $run sbox.cir] [deck $netlists $wire_ff]\n
+
+    # one job for the Sbox and one for the gate charge of each gate
+    set jobs [list $name/sbox "cd '$run' && exec ngspice -b sbox.cir > sbox.log 2>&1"]
+    foreach cell $gates {
+        set log [file join $folder gate_charge_$cell.txt]
+        set bench [file join $root benches gate_charge.tcl]
+        lappend jobs $name/gate_charge_$cell \
+            "exec tclsh '$bench' -corner ss -netlist '[dict get $netlists $cell]' -dir '$folder/gate_charge/$cell' $cell > '$log' 2> '$log.err'"
+    }
+    return $jobs
+}
+
+# Figures of one candidate after its runs
+proc sizing_extracted::figures {name} {
+    variable build
+    variable gates
+    variable corner
+    set folder [file join $build $name]
+    set log [file join $folder sbox sbox.log]
+    if {![file isfile $log]} {
+        error "$name: no ngspice log $log"
+    }
+    set values [measurements [fileutil::cat $log] [measurement_names] $name]
+    set times [evaluations $values [dict get $corner vdd] $name]
+    lassign [worst $times] eval_ns at
+    set figures [dict create eval_ns $eval_ns worst_input $at clk_slew_ns [clock_slew $values]]
+    dict set figures sites [sites [file join $folder layout fisbox_and2_1.mag]]
+    if {[sites [file join $folder layout fisbox_xor2_1.mag]] != [dict get $figures sites]} {
+        error "$name: the AND and the XOR differ in width"
+    }
+    dict set figures width_um [total_width [file join $folder cells fisbox_and2_1.tcl]]
+    foreach cell $gates {
+        set text [fileutil::cat [file join $folder gate_charge_$cell.txt]]
+        dict for {figure value} [gate_charge_figures $text "$name $cell"] {
+            dict set figures $cell $figure $value
+        }
+    }
+    return $figures
+}
+
+proc sizing_extracted::main {argv} {
+    variable candidates
+    variable build
+    variable wire_length
+    variable high
+    variable low
+    variable edge
+
+    # read the options and choose the candidates
+    set command [join [concat tclsh benches/sizing_extracted/run.tcl $argv]]
+    set chosen {}
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        if {$word eq "-length"} {
+            set argv [lassign $argv wire_length]
+            if {![is_number $wire_length] || $wire_length <= 0} {
+                error "the wire length must be a positive number of um, not '$wire_length'"
+            }
+        } else {
+            lappend chosen $word
+        }
+    }
+    if {![llength $chosen]} {
+        set chosen [dict keys $candidates]
+    }
+    foreach name $chosen {
+        if {![dict exists $candidates $name]} {
+            error "unknown candidate '$name', expected one of [join [dict keys $candidates] {, }]"
+        }
+    }
+    foreach tool {magic ngspice signoff} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on the PATH"
+        }
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+
+    # measure the budget wire
+    file mkdir $build
+    set wire_ff [wire_ff [file join $build wire]]
+    progress [format "budget wire: %.2f fF a rail (%.2f um of Metal1)" $wire_ff $wire_length]
+
+    # prepare every candidate, then run the simulations
+    set jobs {}
+    foreach name $chosen {
+        lappend jobs {*}[prepare $name [dict get $candidates $name] $wire_ff]
+    }
+    run_all $jobs
+
+    # print the report
+    set table {}
+    foreach name $chosen {
+        dict set table $name [figures $name]
+        progress [format "%s: eval_ns = %.3f" $name [dict get $table $name eval_ns]]
+    }
+    puts "* sizing on extracted gates: $command ([source_revision])"
+    puts "* eight extracted gates of equation (1) at ss (mos_ss, 1.08 V, 125 C), 16 inputs after a warm-up cycle"
+    puts [format "* CLK %.1f ns high and %.1f ns low, from sg13g2_buf_8 driving 12 gates, its input an ideal %.0f ps edge" \
+        $high $low [expr {$edge * 1000}]]
+    puts [format "* every rail between gates carries %.2f fF, the Magic extraction of %.2f um of channel Metal1" \
+        $wire_ff $wire_length]
+    puts "* eval_ns from CLK rise to the last output rail at 50 %, worst of the 16 inputs"
+    puts "* gate charge at ss from benches/gate_charge.tcl on the candidate's extracted gates"
+    puts ""
+    puts [format "wire_ff = %.3f" $wire_ff]
+    dict for {name figures} $table {
+        set line [format "candidate = %-22s overrides = %-28s sites = %d width_um = %.2f eval_ns = %.3f worst_input = %d clk_slew_ns = %.3f" \
+            $name "{[dict get $candidates $name]}" [dict get $figures sites] [dict get $figures width_um] \
+            [dict get $figures eval_ns] [dict get $figures worst_input] [dict get $figures clk_slew_ns]]
+        foreach cell {fisbox_and2_1 fisbox_xor2_1} short {and xor} {
+            append line [format " %s_ned_pct = %.2f %s_ned_a_late_pct = %.2f %s_mean_fc = %.2f" \
+                $short [dict get $figures $cell ned_pct] $short [dict get $figures $cell ned_a_late_pct] \
+                $short [dict get $figures $cell mean_fc]]
+        }
+        puts $line
+    }
+}
+
+source [file join $sizing_extracted::root gen views.tcl]
+
+# run unless sourced by a test
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {sizing_extracted::main $argv} message]} {
+        puts stderr "sizing_extracted: $message"
+        exit 1
+    }
+}

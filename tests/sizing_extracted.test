@@ -1,0 +1,173 @@
+# Extracted sizing bench tests
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -verbose bpse
+configure {*}$argv
+
+# Work from the repository root
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set cases [file join tests cases sizing_extracted]
+
+# Load the bench without running it
+source [file join $root benches sizing_extracted run.tcl]
+
+# Measurements of a run in which every gate fires 1 ns after CLK and every
+# low rail reaches the given level
+proc clean_values {stray} {
+    set values {}
+    set count [llength [sizing_extracted::cycles]]
+    for {set cycle 1} {$cycle < $count} {incr cycle} {
+        set clk [expr {([sizing_extracted::clock_rise $cycle] + 0.1) * 1e-9}]
+        dict set values clk_$cycle $clk
+        dict set values clk_slew_$cycle 8e-11
+        foreach {out cell a b} $sizing_extracted::sbox {
+            dict set values ${out}_rise_$cycle [expr {$clk + 1e-9}]
+            dict set values ${out}_stray_$cycle $stray
+        }
+    }
+    return $values
+}
+
+# Log text with one line per measurement
+proc log_text {values} {
+    set lines {}
+    dict for {name value} $values {
+        lappend lines [format "%-20s=  %s" $name $value]
+    }
+    return [join $lines \n]
+}
+
+puts "equation (1)"
+
+test sbox-0110 {input 0110 gives the values of the sizing chain} -body {
+    set values [sizing_extracted::sbox_values 6]
+    lmap name {t1 t2 y3 y2 t3 y1 t4 y0} {dict get $values $name}
+} -result {0 1 1 1 1 1 1 0}
+
+test sbox-outputs {the outputs follow equation (1) for every input} -body {
+    set wrong {}
+    for {set x 0} {$x < 16} {incr x} {
+        lassign [lmap bit {0 1 2 3} {expr {($x >> $bit) & 1}}] x0 x1 x2 x3
+        set y3 [expr {$x1 ^ ($x3 & $x2)}]
+        set y2 [expr {$x0 ^ ($x2 & $x1)}]
+        set y1 [expr {$x3 ^ ($y3 & $y2)}]
+        set y0 [expr {$x2 ^ ($y2 & $y1)}]
+        set values [sizing_extracted::sbox_values $x]
+        if {[lmap name {y3 y2 y1 y0} {dict get $values $name}] ne [list $y3 $y2 $y1 $y0]} {
+            lappend wrong $x
+        }
+    }
+    set wrong
+} -result {}
+
+puts "measurements"
+
+test measurements-clean {a complete log is read} -body {
+    set values [clean_values 0.01]
+    set read [sizing_extracted::measurements [log_text $values] [sizing_extracted::measurement_names] clean]
+    expr {[dict size $read] == [llength [sizing_extracted::measurement_names]]}
+} -result 1
+
+test measurements-missing {a missing measurement fails} -body {
+    set values [dict remove [clean_values 0.01] y0_rise_7]
+    sizing_extracted::measurements [log_text $values] [sizing_extracted::measurement_names] missing
+} -returnCodes error -result {missing: no measurement y0_rise_7 in the ngspice output}
+
+test measurements-garbled {a garbled measurement fails} -body {
+    set values [dict replace [clean_values 0.01] t3_stray_2 1.0e-3V]
+    sizing_extracted::measurements [log_text $values] [sizing_extracted::measurement_names] garbled
+} -returnCodes error -result {garbled: measurement t3_stray_2 is not a number: '1.0e-3V'}
+
+test measurements-failed {a measurement that ngspice reports failed fails} -body {
+    set text "[log_text [dict remove [clean_values 0.01] y1_rise_4]]\nmeas tran y1_rise_4 when v(y1)=0.54 rise=1 td=19.0000n failed!"
+    sizing_extracted::measurements $text [sizing_extracted::measurement_names] failed
+} -returnCodes error -result {failed: ngspice could not measure y1_rise_4}
+
+puts "rail checks"
+
+test rail-under {a low rail just under 10 % of VDD passes} -body {
+    sizing_extracted::evaluations [clean_values 0.1079] 1.08 under
+    return passed
+} -result passed
+
+test rail-past {a low rail just past 10 % of VDD fails} -body {
+    sizing_extracted::evaluations [clean_values 0.1081] 1.08 past
+} -returnCodes error -result {past: input 0: the low rail of t1 reached 0.1081 V, not under 10 % of VDD}
+
+test rail-late {an output that has not risen when CLK falls fails} -body {
+    set values [clean_values 0.01]
+    dict set values y2_rise_5 [expr {[sizing_extracted::clock_fall 6] * 1e-9}]
+    sizing_extracted::evaluations $values 1.08 late
+} -returnCodes error -result {late: input 4: y2 did not rise before CLK fell}
+
+test evaluation-times {each input's time runs from CLK to the last output} -body {
+    set values [clean_values 0.01]
+    dict set values y0_rise_9 [expr {[dict get $values clk_9] + 1.7e-9}]
+    set times [sizing_extracted::evaluations $values 1.08 times]
+    list [llength $times] [format %.3f [dict get $times 8]] [format %.3f [dict get $times 3]]
+} -result {32 1.700 1.000}
+
+puts "worst input"
+
+test worst-forward {the worst of the inputs is taken in order} -body {
+    sizing_extracted::worst {0 1.20 5 1.95 9 1.40 15 1.10}
+} -result {1.95 5}
+
+test worst-reversed {the worst of the inputs is taken in reverse order} -body {
+    sizing_extracted::worst {15 1.10 9 1.40 5 1.95 0 1.20}
+} -result {1.95 5}
+
+test worst-none {no evaluation times fail} -body {
+    sizing_extracted::worst {}
+} -returnCodes error -result {no evaluation times}
+
+puts "candidates"
+
+test role-unknown {an unknown candidate role is refused} -body {
+    set text [fileutil::cat cells/sabl_common.tcl]
+    sizing_extracted::common_text $text {invp 1.10 footer 2.0}
+} -returnCodes error -match glob -result {unknown sizing role 'footer', expected one of *foot*}
+
+test role-width {a width that is not a positive number is refused} -body {
+    set text [fileutil::cat cells/sabl_common.tcl]
+    sizing_extracted::common_text $text {invp wide}
+} -returnCodes error -result {the width of invp must be a positive number of um, not 'wide'}
+
+test role-override {an override replaces only its own width} -body {
+    set text [fileutil::cat cells/sabl_common.tcl]
+    set changed [sizing_extracted::common_text $text {invp 1.10}]
+    list [regexp -line {^set w_invp\s+1.10$} $changed] [regexp -all -line {^set w_} $changed] \
+        [string equal [regsub -line {^set w_invp.*$} $changed {}] [regsub -line {^set w_invp.*$} $text {}]]
+} -result {1 8 1}
+
+test candidate-unknown {an unknown candidate is refused} -body {
+    sizing_extracted::main nosuch
+} -returnCodes error -match glob -result {unknown candidate 'nosuch', expected one of drawn, *}
+
+puts "budget wire and gate charge"
+
+test wire-sum {the rail's capacitors are summed in fF} -body {
+    format %.3f [sizing_extracted::rail_ff [file join $cases rail_wire.spice] R]
+} -result 15.420
+
+test wire-garbled {a capacitor that cannot be read fails} -body {
+    sizing_extracted::rail_ff [file join $cases rail_wire_garbled.spice] R
+} -returnCodes error -match glob -result {*rail_wire_garbled.spice:4: cannot read the capacitance in 'C1 R VSS 7.5x'}
+
+test wire-missing {a netlist without the rail fails} -body {
+    sizing_extracted::rail_ff [file join $cases rail_wire.spice] R_X
+} -returnCodes error -match glob -result {*: no capacitor on R_X}
+
+test charge-read {the gate charge figures are read} -body {
+    sizing_extracted::gate_charge_figures [fileutil::cat [file join $cases gate_charge.txt]] and
+} -result {ned_a_late_pct 1.2000 ned_pct 0.7300 mean_fc 26.1000}
+
+test charge-missing {a gate charge run without mean_fc fails} -body {
+    set text [regsub -line {^mean_fc.*$} [fileutil::cat [file join $cases gate_charge.txt]] {}]
+    sizing_extracted::gate_charge_figures $text and
+} -returnCodes error -result {and: the gate charge bench printed no mean_fc}
+
+cleanupTests
