@@ -388,11 +388,14 @@ guide's charge page gives the full table.
        spread 2.7 % at ss with A 200 ps late).
      - high
      - The late-arrival study tried the equaliser, a dummy drain on ``N1``
-       and the cross-coupled sizes. The cross-coupled NMOS at 0.71 um and
-       the equaliser at 0.3 um were kept, because they also lower the
-       together and B-late spreads and cost no delay. With A 200 ps late
-       the drawn AND still spreads 1.95 % at ss, so the macro's ports must
-       be aligned as the late-arrival page states.
+       and the cross-coupled sizes. A stronger equaliser makes a late A
+       worse, so the equaliser went down to 0.3 um and the cross-coupled
+       NMOS up to 0.71 um, which lowers every spread and shortens the delay
+       from CLK (308.5 ps against 322.5 ps at ss, schematic). The study's
+       best lever, a dummy drain that matches ``N1`` to ``N2``, cannot be
+       drawn in the 24-site placement yet. With A 200 ps late the drawn AND
+       still spreads 1.95 % at ss after extraction, so an AND's A pair must
+       arrive within 25 ps of its B pair, as the late-arrival page states.
      - ``ned_a_late_pct`` of the gate charge bench (printed);
        ``benches/late_a/run.tcl`` and its results.
    * - 16
