@@ -9,8 +9,8 @@ namespace eval gate_charge {
 
     # corners of the specification, used when no sign-off header is given
     variable corners {
-        tt {lib mos_tt vdd 1.2 temp 25 res typ cap typ}
-        ss {lib mos_ss vdd 1.08 temp 125 res wcs cap wcs}
+        tt {lib mos_tt vdd 1.2 temp 25}
+        ss {lib mos_ss vdd 1.08 temp 125}
     }
 
     # clock and input timing in ns
