@@ -268,7 +268,7 @@ proc gate_charge::mean_fc {charges} {
     return [expr {1e15 * $sum / [llength $charges]}]
 }
 
-# Figures from the charges of the three arrivals
+# Figures from the charges of every arrival
 proc gate_charge::figures {by_arrival} {
     foreach arrival [dict keys $gate_charge::arrivals] {
         if {![dict exists $by_arrival $arrival]} {
