@@ -19,7 +19,7 @@ define revision
 $$(git log -1 --format=%h -- $(1))$$(git diff --quiet HEAD -- $(1) || echo ' with uncommitted changes')
 endef
 
-.PHONY: all layouts build views sizing rails review test unit signoff check-kit clean
+.PHONY: all layouts build views sizing sizing-extracted rails review test unit signoff check-kit clean
 
 all: layouts views sizing rails
 
@@ -69,6 +69,12 @@ rails: check-kit
 		tclsh benches/rails.tcl build/extracted/$$cell.spice Q/Q_N A/A_N B/B_N || exit 1; \
 	  done; } > build/rails.txt
 	mv build/rails.txt benches/rails_cells.txt
+
+# Sizing candidates drawn, extracted and joined by equation (1), at ss
+sizing-extracted: check-kit
+	mkdir -p build
+	tclsh benches/sizing_extracted/run.tcl > build/sizing_extracted.txt
+	mv build/sizing_extracted.txt benches/sizing_extracted/results.txt
 
 # Review benches on the extracted gates, figures of the design review
 review: check-kit

@@ -168,3 +168,59 @@ The bench writes both gates into each run folder from their circuit
 descriptions in ``cells/``, the same source as ``spice/``, with every width
 replaced by the ``w_<role>`` parameter of its role. The tests of the bench
 are in ``tests/sizing.test``.
+
+Sizing on the extracted gates
+-----------------------------
+
+The chain above has ideal inputs and no wire, and it is too kind. The sizing
+that counts is measured by ``make sizing-extracted`` (``tclsh
+benches/sizing_extracted/run.tcl``). For each candidate it writes the circuit
+descriptions with the candidate's widths, draws both gates with the layout
+generator (``FISBOX_CELLS_DIR`` points it at the candidate's descriptions),
+extracts them with ``signoff extract`` into the candidate's folder under
+``build/sizing_extracted/`` and simulates at ss the eight extracted gates joined
+by equation (1), for all 16 inputs after a warm-up cycle. It also runs the
+gate charge bench on the candidate's extracted gates, so that speed is never
+bought with balance. The report goes to
+``benches/sizing_extracted/results.txt``, whose header names the last commit
+of its inputs.
+
+==========================  =================================================
+Condition                   Value
+==========================  =================================================
+Input pairs                 each from an extracted AND on the same clock, its
+                            B pair set, its A pair fed by ideal sources
+Wire                        12.65 fF on every rail between gates: 27.84 um of
+                            channel Metal1 (the slice width of the floorplan
+                            budget) at 0.454 fF/um, drawn and extracted by
+                            the bench beside its partner rail and a VSS wire
+Output load                 one gate input on each output rail
+CLK                         from ``sg13g2_buf_8`` driving the 12 extracted
+                            CLK pins, which gives a 0.077 ns slew (20 to
+                            80 %), 4 ns high
+``eval_ns``                 CLK rise to the last output rail, both at 50 %,
+                            worst of the 16 inputs
+==========================  =================================================
+
+The first candidates are those that the 24-site placement draws. The run with
+the inputs of commit 9d13836 took about 15 minutes with three workers.
+
+=========================  ===============================  =======  =======  ==========  ==========
+Candidate                  Widths changed (um)              Width    eval_ns  AND ned,    XOR ned,
+                                                            (um)              A late (%)  A late (%)
+=========================  ===============================  =======  =======  ==========  ==========
+``drawn``                  none                             10.50    3.199    0.73, 1.95  2.36, 2.33
+``invp110``                inverter PMOS 1.10               11.20    2.800    0.74, 1.93  2.29, 2.27
+``invp110_dpdn071``        inverter PMOS 1.10, DPDN 0.71    12.46    2.501    0.82, 2.28  2.06, 2.07
+``invp110_xp030``          inverter PMOS 1.10, cross PMOS   11.10    2.786    0.74, 1.94  2.29, 2.27
+                           0.30
+``invp110_xp030_invn094``  as above, inverter NMOS 0.94     12.28    2.961    0.83, 1.93  2.14, 2.12
+=========================  ===============================  =======  =======  ==========  ==========
+
+Width is the total transistor width of one gate, and every candidate is
+24 sites wide. None comes near the 1.45 ns that leaves the macro 150 ps for
+its wires and clock driver. The footer (1.88 um), the inverter PMOS (1.10 um)
+and the DPDN (0.71 um) are already at the largest widths that the 24-site
+placement draws, so the next candidates need a third footer finger, a raised
+NWell or a gate two rows high, and shorter or wider-spaced channel wire. The
+evaluation row stays open in ``signoff/pending``.
