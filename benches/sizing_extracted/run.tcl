@@ -307,27 +307,6 @@ proc sizing_extracted::pwl {cycles vdd} {
     return "PWL([join $points])"
 }
 
-# Port order of a subcircuit in a netlist
-proc sizing_extracted::ports {netlist cell} {
-    foreach line [split [fileutil::cat $netlist] \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> names]} {
-            return [regexp -all -inline {\S+} $names]
-        }
-    }
-    error "$netlist: no subcircuit $cell"
-}
-
-proc sizing_extracted::instance {name cell ports nets} {
-    set line "X$name"
-    foreach port $ports {
-        if {![dict exists $nets $port]} {
-            error "$cell: no net for port $port"
-        }
-        append line " " [dict get $nets $port]
-    }
-    return "$line $cell"
-}
-
 # Names of the measurements of one deck
 proc sizing_extracted::measurement_names {} {
     variable sbox
@@ -359,8 +338,8 @@ proc sizing_extracted::deck {netlists wire_ff} {
     foreach cell [dict keys $netlists] {
         lappend lines ".include [file normalize [dict get $netlists $cell]]"
     }
-    set pins [dict create and [ports [dict get $netlists fisbox_and2_1] fisbox_and2_1] \
-        xor [ports [dict get $netlists fisbox_xor2_1] fisbox_xor2_1]]
+    set pins [dict create and [gate_charge::ports [dict get $netlists fisbox_and2_1] fisbox_and2_1] \
+        xor [gate_charge::ports [dict get $netlists fisbox_xor2_1] fisbox_xor2_1]]
     set count [llength [cycles]]
     set every {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
@@ -383,19 +362,19 @@ proc sizing_extracted::deck {netlists wire_ff} {
             }
             lappend lines "VIN_$rail in_$rail 0 [pwl $high $vdd]"
         }
-        lappend lines [instance drive_$port fisbox_and2_1 [dict get $pins and] \
+        lappend lines [gate_charge::instance drive_$port fisbox_and2_1 [dict get $pins and] \
             [dict create Q $port Q_N ${port}_n A in_$port A_N in_${port}_n B rz B_N 0 CLK clk VDD vdd VSS 0]]
     }
 
     # the eight gates
     foreach {out cell a b} $sbox {
-        lappend lines [instance $out fisbox_${cell}2_1 [dict get $pins $cell] \
+        lappend lines [gate_charge::instance $out fisbox_${cell}2_1 [dict get $pins $cell] \
             [dict create Q $out Q_N ${out}_n A $a A_N ${a}_n B $b B_N ${b}_n CLK clk VDD vdd VSS 0]]
     }
 
     # a gate input on each output pair, clocked and supplied apart
     foreach out $outputs {
-        lappend lines [instance load_$out fisbox_and2_1 [dict get $pins and] \
+        lappend lines [gate_charge::instance load_$out fisbox_and2_1 [dict get $pins and] \
             [dict create Q load_$out Q_N load_${out}_n A $out A_N ${out}_n B rz B_N 0 CLK rz VDD vload VSS 0]]
     }
 
@@ -733,6 +712,7 @@ proc sizing_extracted::main {argv} {
 }
 
 source [file join $sizing_extracted::root gen views.tcl]
+source [file join $sizing_extracted::root benches gate_charge.tcl]
 
 # run unless sourced by a test
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
