@@ -298,12 +298,12 @@ proc gate_charge::prepare {dir cell netlist header vdd} {
     return $runs
 }
 
-# Number of ngspice runs at once: FISBOX_WORKERS, else the number of cores
+# Number of runs at once: FISBOX_WORKERS, else the number of cores
 proc gate_charge::workers {} {
     if {[info exists ::env(FISBOX_WORKERS)]} {
         set count $::env(FISBOX_WORKERS)
     } elseif {[catch {exec nproc} count]} {
-        set count 1
+        error "cannot count the cores ($count), set FISBOX_WORKERS"
     }
     if {![string is integer -strict $count] || $count < 1} {
         error "FISBOX_WORKERS must be a positive whole number, not '$count'"
@@ -311,30 +311,53 @@ proc gate_charge::workers {} {
     return $count
 }
 
-# Run ngspice in every folder, one thread each and at most workers at once
-proc gate_charge::simulate {runs} {
+# Run shell scripts given as name and script, at most workers at once, each
+# started as soon as one ends; returns the failed ones as "name (message)"
+proc gate_charge::pool {jobs} {
+    variable running 0
+    variable failures {}
+    set limit [workers]
+    set queue $jobs
+    while {[llength $queue] || $running} {
+        while {[llength $queue] && $running < $limit} {
+            set queue [lassign $queue name script]
+            progress "starting $name"
+            set channel [open [list | env PDK=ihp-sg13g2 sh -c $script] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list gate_charge::collect $channel $name]
+            incr running
+        }
+        vwait gate_charge::running
+    }
+    return $failures
+}
+
+# End one job of the pool when its output closes
+proc gate_charge::collect {channel name} {
+    variable running
+    variable failures
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        lappend failures "$name ($message)"
+    }
+    progress "finished $name"
+    incr running -1
+}
+
+# Run ngspice on DECK.cir in every folder, one thread each
+proc gate_charge::simulate {runs {deck charge}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on the PATH"
     }
-    set limit [workers]
-    set queue $runs
-    set running {}
-    set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] / 2 < $limit} {
-            set queue [lassign $queue arrival run]
-            progress "simulating $arrival in $run"
-            set command [list env PDK=ihp-sg13g2 sh -c "cd '$run' && exec ngspice -b charge.cir > charge.log 2>&1"]
-            lappend running $arrival [open |$command r]
-        }
-
-        # wait for the oldest run
-        set running [lassign $running arrival channel]
-        read $channel
-        if {[catch {close $channel} message]} {
-            lappend failed "$arrival ($message)"
-        }
+    set jobs {}
+    foreach {name run} $runs {
+        lappend jobs $name "cd '$run' && exec ngspice -b $deck.cir > $deck.log 2>&1"
     }
+    set failed [pool $jobs]
     if {[llength $failed]} {
         error "ngspice failed for [join $failed {, }]"
     }
@@ -363,6 +386,25 @@ proc gate_charge::options {argv usage} {
     }
     if {[dict get $options cell] eq ""} {
         error "usage: $usage"
+    }
+    return $options
+}
+
+# Options of a comparison script, with ss, the extracted netlist and a run
+# folder under build/gctest as defaults
+proc gate_charge::comparison_options {argv script kind} {
+    variable root
+    set options [options $argv "$script ?-corner C? ?-netlist F? ?-dir D? CELL"]
+    dict with options {
+        if {$corner eq ""} {
+            set corner ss
+        }
+        if {$netlist eq ""} {
+            set netlist [file join $root build extracted $cell.spice]
+        }
+        if {$dir eq ""} {
+            set dir [file join $root build gctest $kind $cell $corner]
+        }
     }
     return $options
 }

@@ -159,19 +159,9 @@ proc gate_charge_driven::figures {charges} {
 }
 
 proc gate_charge_driven::main {argv} {
-    variable root
     variable driver
-    set options [gate_charge::options $argv "gate_charge_driven.tcl ?-corner C? ?-netlist F? ?-dir D? CELL"]
+    set options [gate_charge::comparison_options $argv gate_charge_driven.tcl driven]
     dict with options {}
-    if {$corner eq ""} {
-        set corner ss
-    }
-    if {$netlist eq ""} {
-        set netlist [file join $root build extracted $cell.spice]
-    }
-    if {$dir eq ""} {
-        set dir [file join $root build gctest driven $cell $corner]
-    }
 
     set header [gate_charge::header $corner]
     set vdd [dict get $gate_charge::corners $corner vdd]

@@ -382,18 +382,8 @@ proc gate_charge_hand::figures {estimate} {
 }
 
 proc gate_charge_hand::main {argv} {
-    variable root
-    set options [gate_charge::options $argv "gate_charge_hand.tcl ?-corner C? ?-netlist F? ?-dir D? CELL"]
+    set options [gate_charge::comparison_options $argv gate_charge_hand.tcl hand]
     dict with options {}
-    if {$corner eq ""} {
-        set corner ss
-    }
-    if {$netlist eq ""} {
-        set netlist [file join $root build extracted $cell.spice]
-    }
-    if {$dir eq ""} {
-        set dir [file join $root build gctest hand $cell $corner]
-    }
 
     set header [gate_charge::header $corner]
     set vdd [dict get $gate_charge::corners $corner vdd]

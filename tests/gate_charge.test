@@ -418,6 +418,38 @@ test gate_charge-3.5 {every measurement of a real log is required} -body {
     list $used $silent
 } -result {64 {}}
 
+# Jobs that record how many of them run at once in a folder
+proc counting_jobs {folder count} {
+    set jobs {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend jobs job$index "touch '$folder/run$index'; ls '$folder' | grep -c '^run' >> '$folder/seen'; sleep 0.3; rm '$folder/run$index'"
+    }
+    return $jobs
+}
+
+proc most_at_once {folder} {
+    tcl::mathfunc::max {*}[split [string trim [fileutil::cat [file join $folder seen]]] \n]
+}
+
+foreach {index limit} {1 1 2 3} {
+    test gate_charge-3.5.$index "the pool runs at most $limit jobs at once" -setup {
+        set saved [array get env FISBOX_WORKERS]
+        set env(FISBOX_WORKERS) $limit
+    } -body {
+        set folder [file normalize [workspace pool_$limit]]
+        list [gate_charge::pool [counting_jobs $folder 6]] [most_at_once $folder]
+    } -cleanup {
+        unset env(FISBOX_WORKERS)
+        array set env $saved
+    } -result [list {} $limit]
+}
+
+test gate_charge-3.5.3 {the pool names every failed job and runs the rest} -body {
+    set folder [file normalize [workspace pool_fail]]
+    list [gate_charge::pool [list good "touch '$folder/good'" bad "exit 3" worse "exit 4"]] \
+        [file exists [file join $folder good]]
+} -match glob -result {{{bad (*)} {worse (*)}} 1}
+
 test gate_charge-3.6 {the bench's runs fail without ngspice on the PATH} -setup {
     set path $env(PATH)
     set env(PATH) [workspace empty_path]

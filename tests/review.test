@@ -127,16 +127,24 @@ test review-1.6 {a failed measurement is refused where a number is needed} -body
     outcome {review::number {d_1 failed} d_1 run}
 } -result {error {run: ngspice could not measure d_1}}
 
-test review-1.7 {a failed ngspice run fails the pool, naming the run} -setup {
+test review-1.7 {the pool fails without ngspice on the PATH} -setup {
     set path $env(PATH)
-    set env(PATH) /usr/bin:/bin
+    set env(PATH) [workspace empty_path]
+    auto_reset
 } -body {
     set folder [workspace no_ngspice]
     fileutil::writeFile [file join $folder deck.cir] "* empty deck\n.end\n"
     outcome {review::simulate [list empty $folder]}
 } -cleanup {
     set env(PATH) $path
-} -match glob -result {error {ngspice failed for empty (*}}
+    auto_reset
+} -result {error {ngspice is not on the PATH}}
+
+test review-1.8 {a deck that ngspice cannot run fails the pool, naming the run} -body {
+    set folder [workspace broken_deck]
+    fileutil::writeFile [file join $folder deck.cir] "* broken deck\nX1 a b nosuchcell\n.tran 1n 2n\n.end\n"
+    outcome {review::simulate [list broken $folder]}
+} -match glob -result {error {ngspice failed for broken (*}}
 
 puts "right rails from the descriptions"
 

@@ -65,28 +65,7 @@ proc review::folder {path} {
 
 # Run ngspice on deck.cir in every folder, at most the worker count at once
 proc review::simulate {runs} {
-    set limit [gate_charge::workers]
-    set queue $runs
-    set running {}
-    set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] / 2 < $limit} {
-            set queue [lassign $queue name folder]
-            progress "simulating $name in $folder"
-            set command [list env PDK=ihp-sg13g2 sh -c "cd '$folder' && exec ngspice -b deck.cir > deck.log 2>&1"]
-            lappend running $name [open |$command r]
-        }
-
-        # Wait for the oldest run
-        set running [lassign $running name channel]
-        read $channel
-        if {[catch {close $channel} message]} {
-            lappend failed "$name ($message)"
-        }
-    }
-    if {[llength $failed]} {
-        error "ngspice failed for [join $failed {, }]"
-    }
+    gate_charge::simulate $runs deck
 }
 
 # Measurements of one ngspice log: each expected name must print a number,

@@ -511,41 +511,14 @@ proc sizing_extracted::gate_charge_figures {text context} {
     return $figures
 }
 
-# Number of runs at once: FISBOX_WORKERS, else the number of cores
-proc sizing_extracted::workers {} {
-    if {[info exists ::env(FISBOX_WORKERS)]} {
-        set count $::env(FISBOX_WORKERS)
-    } elseif {[catch {exec nproc} count]} {
-        error "cannot count the cores ($count), set FISBOX_WORKERS"
-    }
-    if {![string is integer -strict $count] || $count < 1} {
-        error "FISBOX_WORKERS must be a positive whole number, not '$count'"
-    }
-    return $count
-}
-
 # Run shell commands, one core each and at most the worker count at once
 proc sizing_extracted::run_all {jobs} {
-    set limit [workers]
-    progress "running [expr {[llength $jobs] / 2}] jobs, at most $limit at once"
-    set queue $jobs
-    set running {}
-    set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] / 2 < $limit} {
-            set queue [lassign $queue name script]
-            progress "starting $name"
-            lappend running $name [open [list | env PDK=ihp-sg13g2 FISBOX_WORKERS=1 sh -c $script] r]
-        }
-
-        # wait for the oldest job
-        set running [lassign $running name channel]
-        read $channel
-        if {[catch {close $channel} message]} {
-            lappend failed "$name ($message)"
-        }
-        progress "finished $name"
+    set scripts {}
+    foreach {name script} $jobs {
+        lappend scripts $name "export FISBOX_WORKERS=1; $script"
     }
+    progress "running [expr {[llength $jobs] / 2}] jobs, at most [gate_charge::workers] at once"
+    set failed [gate_charge::pool $scripts]
     if {[llength $failed]} {
         error "failed: [join $failed {; }]"
     }
