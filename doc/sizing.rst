@@ -204,7 +204,7 @@ CLK                         from ``sg13g2_buf_8`` driving the 12 extracted
 
 The first candidates are those that the 24-site placement draws. The run with
 the inputs of commit 9d13836 took about 15 minutes with three workers, and the
-run with the inputs of commit 811c715 gave the same figures in 7 minutes with
+run with the inputs of commit ad6bcae gave the same figures in 7 minutes with
 eight.
 
 =========================  ===============================  =======  =======  ==========  ==========
