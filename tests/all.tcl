@@ -30,6 +30,17 @@ proc tcltest::cleanupTestsHook {} {
         [expr {$numTestFiles - $::reported}]]
 }
 
+# Count the test files that wrote to stderr or exited abnormally: tcltest
+# prints "Test file error:" for each and does not count them as failures
+set file_errors 0
+rename ::puts ::fisbox_puts
+proc ::puts {args} {
+    if {[string match "Test file error:*" [lindex $args end]]} {
+        incr ::file_errors
+    }
+    ::fisbox_puts {*}$args
+}
+
 # Print the error of every failing test as well as its result
 tcltest::configure -testdir [file dirname [file normalize [info script]]] -verbose bpse
 tcltest::configure {*}$argv
@@ -40,6 +51,10 @@ lassign $totals passed failed known silent
 if {$silent} {
     puts "$silent test files ended without a summary"
     incr failed $silent
+}
+if {$file_errors} {
+    puts "$file_errors test files wrote to stderr or exited abnormally"
+    incr failed $file_errors
 }
 if {$known} {
     puts "$known known misses skipped (run with -constraints knownBug)"

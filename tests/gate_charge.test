@@ -418,30 +418,42 @@ test gate_charge-3.5 {every measurement of a real log is required} -body {
     list $used $silent
 } -result {64 {}}
 
-# Jobs that record how many of them run at once in a folder
-proc counting_jobs {folder count} {
+# Jobs that each leave a file in a folder, so that every one is seen to run
+proc marking_jobs {folder count} {
     set jobs {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend jobs job$index "touch '$folder/run$index'; ls '$folder' | grep -c '^run' >> '$folder/seen'; sleep 0.3; rm '$folder/run$index'"
+        lappend jobs job$index "touch '$folder/ran$index'"
     }
     return $jobs
 }
 
-proc most_at_once {folder} {
-    tcl::mathfunc::max {*}[split [string trim [fileutil::cat [file join $folder seen]]] \n]
+# The pool's count of started jobs whose output is still open, at its
+# greatest; it is read from the count itself, so that the test does not
+# depend on how fast the machine starts the jobs
+proc most_at_once {script} {
+    set ::most 0
+    set watch {apply {args {set ::most [expr {max($::most, $::gate_charge::running)}]}}}
+    trace add variable ::gate_charge::running write $watch
+    try {
+        uplevel 1 $script
+    } finally {
+        trace remove variable ::gate_charge::running write $watch
+    }
+    return $::most
 }
 
 foreach {index limit} {1 1 2 3} {
-    test gate_charge-3.5.$index "the pool runs at most $limit jobs at once" -setup {
+    test gate_charge-3.5.$index "the pool runs at most $limit jobs at once, and all of them" -setup {
         set saved [array get env FISBOX_WORKERS]
         set env(FISBOX_WORKERS) $limit
     } -body {
         set folder [file normalize [workspace pool_$limit]]
-        list [gate_charge::pool [counting_jobs $folder 6]] [most_at_once $folder]
+        set most [most_at_once {set failed [gate_charge::pool [marking_jobs $folder 6]]}]
+        list $failed $most [llength [glob -nocomplain -directory $folder ran*]]
     } -cleanup {
         unset env(FISBOX_WORKERS)
         array set env $saved
-    } -result [list {} $limit]
+    } -result [list {} $limit 6]
 }
 
 test gate_charge-3.5.3 {the pool names every failed job and runs the rest} -body {

@@ -20,6 +20,9 @@ foreach bench {late_input startup clk_lane track_coupling} {
 proc review::progress {text} {
     puts "    $text"
 }
+proc gate_charge::progress {text} {
+    puts "    $text"
+}
 
 # Give each test an empty folder of its own
 proc workspace {name} {
