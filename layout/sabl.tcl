@@ -4,9 +4,14 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join $fisbox::root gen views.tcl]
 
 namespace eval sabl {
-    # cell width in sites, and its centre line
+    # cell width in sites, and its centre line; a second inverter PMOS
+    # finger outside the Q column takes one more site on each side
     variable sites 24
     variable xc [expr {$sites * 0.48 / 2}]
+    variable finger_sites {1 24 2 26}
+
+    # widest inverter PMOS finger, above the OUT tap on level B
+    variable invp_finger 1.10
 
     # NMOS band: top of every NMOS active, contact row and two tracks below it
     variable ntop 1.42
@@ -131,12 +136,13 @@ proc sabl::m2line {line x1 x2} {
 # cannot draw them. Every device needs 0.3 um for its contact. NMOS gates must
 # end 0.18 um above the CLK lane and every NMOS finger keeps 0.30 um from the
 # next row's ties (pSD.j), the precharge PMOS keeps 0.07 um from the A poly and
-# the cross-coupled PMOS from the EQ contact (Gat.d), and the inverter PMOS
-# from the poly of its OUT contact.
+# the cross-coupled PMOS from the EQ contact (Gat.d), and each inverter PMOS
+# finger from the poly of its OUT contact. An inverter PMOS over 1.10 um is
+# drawn as two equal fingers.
 proc sabl::widths_checked {cell path} {
     set drawable {
         precharge/pmos {0.3 0.5} cross/pmos {0.3 0.42} cross/nmos {0.3 0.71}
-        equaliser/nmos {0.3 0.71} footer/nmos {0.6 1.88} inverter/pmos {0.3 1.10}
+        equaliser/nmos {0.3 0.71} footer/nmos {0.6 1.88} inverter/pmos {0.3 2.20}
         inverter/nmos {0.3 0.94} dpdn/nmos {0.3 0.71}
     }
     set description [views::read_cell $path]
@@ -192,6 +198,8 @@ proc sabl::drains {cell description} {
 # Draw one gate from its circuit description
 proc sabl::draw {cell} {
     variable sites
+    variable xc
+    variable finger_sites
     variable ntop
     variable xtop
     variable t0
@@ -205,6 +213,8 @@ proc sabl::draw {cell} {
     variable bridge
 
     lassign [widths_checked $cell [fisbox::description $cell]] w tops
+    set sites [dict get $finger_sites [fingers [dict get $w MP_Q]]]
+    set xc [expr {$sites * $fisbox::site / 2}]
 
     fisbox::begin $cell [expr {$sites * $fisbox::site}]
     fisbox::frame
@@ -345,6 +355,12 @@ proc sabl::mirror {side command args} {
     $command {*}$args
 }
 
+# Fingers of the inverter PMOS
+proc sabl::fingers {width} {
+    variable invp_finger
+    return [expr {$width > $invp_finger + 1e-9 ? 2 : 1}]
+}
+
 # One half of the gate: its DPDN side, A device, footer finger, inverter and pins
 proc sabl::half {side w} {
     variable ntop
@@ -354,7 +370,8 @@ proc sabl::half {side w} {
     variable bridge
 
     set wpre [dict get $w MP_PRE1]
-    set wqp [dict get $w MP_Q]
+    set fingers [fingers [dict get $w MP_Q]]
+    set wqp [expr {[dict get $w MP_Q] / $fingers}]
     set wfoot [expr {[dict get $w MN_FOOT] / 2.0}]
     set wqn [dict get $w MN_Q]
     set wd [dict get $w MN_A]
@@ -381,9 +398,15 @@ proc sabl::half {side w} {
         dcont n $rel {*}$t2
     }
 
-    # precharge and inverter PMOS above the footer finger and the inverter
-    set pcols [lmap rel {3.93 4.44 4.95} {expr {$side * $rel}}]
+    # precharge and inverter PMOS above the footer finger and the inverter,
+    # the second inverter finger outside Q with its own VDD column
+    set prels {3.93 4.44 4.95}
     set pwidths [list $wpre $wqp]
+    if {$fingers == 2} {
+        lappend prels 5.46
+        lappend pwidths $wqp
+    }
+    set pcols [lmap rel $prels {expr {$side * $rel}}]
     if {$side < 0} {
         set pwidths [lreverse $pwidths]
     }
@@ -392,6 +415,9 @@ proc sabl::half {side w} {
         dcont p $rel {*}$pcont
     }
     mirror $side strap 4.44 [expr {[lindex $pcont 0] - 0.05}] 3.78
+    if {$fingers == 2} {
+        mirror $side strap 5.46 [expr {[lindex $pcont 0] - 0.05}] 3.78
+    }
 
     # DPDN and A gates
     foreach rel {1.665 2.175 3.675} {
@@ -405,6 +431,12 @@ proc sabl::half {side w} {
     mirror $side gate 4.695 [expr {$ntop - $wqn - 0.18}] [expr {$ptop + 0.18}]
     mirror $side poly 4.43 [expr {$yb1 - 0.07}] 4.76 [expr {$yb1 + 0.23}]
     mirror $side pcont 4.58 $yb1 y
+
+    # second inverter PMOS finger, its poly joined to the first on level B
+    if {$fingers == 2} {
+        mirror $side poly 4.63 [expr {$yb1 - 0.07}] 5.27 [expr {$yb1 + 0.23}]
+        mirror $side gate 5.205 [expr {$yb1 - 0.07}] [expr {$ptop + 0.18}]
+    }
 
     # VSS to the rail, Q between the inverter drains, the precharge drain to OUT
     mirror $side strap 4.44 -0.22 [expr {[lindex $t2 1] + 0.05}]

@@ -147,6 +147,31 @@ test candidate-unknown {an unknown candidate is refused} -body {
     sizing_extracted::main nosuch
 } -returnCodes error -match glob -result {unknown candidate 'nosuch', expected one of drawn, *}
 
+test candidate-undrawn {a size the placement does not draw is only known to the schematic runs} -body {
+    list [lindex [catch {sizing_extracted::main dpdn094} message] 0] $message
+} -match glob -result {1 {unknown candidate 'dpdn094', expected one of drawn, *}}
+
+puts "options"
+
+foreach {name option value message} {
+    pitch-text -pitch wide {-pitch must be a positive number of um, not 'wide'}
+    pitch-zero -pitch 0 {-pitch must be a positive number of um, not '0'}
+    length-negative -length -3 {-length must be a positive number of um, not '-3'}
+    high-text -high long {-high must be a positive number of ns, not 'long'}
+} {
+    test option-$name "a bad $option value is refused" -body {
+        sizing_extracted::main [list $option $value drawn]
+    } -returnCodes error -result $message
+}
+
+test option-missing {an option without its value is refused} -body {
+    sizing_extracted::main -pitch
+} -returnCodes error -result {-pitch needs a value}
+
+test pitch-past {a pitch just under the wire width and the 0.18 um space is refused} -body {
+    sizing_extracted::main {-pitch 0.339 drawn}
+} -returnCodes error -result {the wire pitch 0.339 um leaves less than the 0.18 um Metal1 space (M1.b) between 0.16 um wires}
+
 puts "budget wire and gate charge"
 
 test wire-sum {the rail's capacitors are summed in fF} -body {

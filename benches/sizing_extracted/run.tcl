@@ -16,6 +16,19 @@ namespace eval sizing_extracted {
         invp110_dpdn071      {invp 1.10 dpdn 0.71}
         invp110_xp030        {invp 1.10 xp 0.30}
         invp110_xp030_invn094 {invp 1.10 xp 0.30 invn 0.94}
+        invp220_dpdn071      {invp 2.20 dpdn 0.71}
+        invp220_dpdn071_xp030 {invp 2.20 dpdn 0.71 xp 0.30}
+    }
+
+    # sizes that the placement does not draw, simulated from their schematics
+    # only (-schematic) to show how far sizing alone can go
+    variable undrawn {
+        dpdn094              {invp 2.20 dpdn 0.94}
+        dpdn094_foot376      {invp 2.20 dpdn 0.94 foot 3.76}
+        dpdn100_foot376      {invp 2.20 dpdn 1.00 foot 3.76}
+        dpdn150_foot376      {invp 2.20 dpdn 1.50 foot 3.76}
+        dpdn150_foot564_invp330 {invp 3.30 dpdn 1.50 foot 5.64 invn 0.50}
+        foot376              {invp 2.20 dpdn 0.71 foot 3.76}
     }
 
     # slow corner of the specification
@@ -38,10 +51,16 @@ namespace eval sizing_extracted {
     variable low_fraction 0.1
 
     # budget wire of every rail between gates: a Metal1 rail of the channel
-    # pitch, between its partner rail and a VSS wire, as long as a channel
+    # pitch, between its partner rail and a VSS wire, as long as a channel.
+    # A channel is as long as the widest slice (AND, tap, XOR and the clock
+    # driver, which the floorplan budget gives 8 sites until it is drawn);
+    # the length of the 24-site gates stands for undrawn candidates.
     variable wire_width 0.16
     variable wire_pitch 0.34
     variable wire_length 27.84
+    variable fixed_length ""
+    variable driver_sites 8
+    variable wires {}
 
     # gates of equation (1) in evaluation order: output, cell, pin A, pin B
     # The late input of each XOR (T1 to T4) and y1 of T4 go to pin B.
@@ -205,10 +224,9 @@ proc sizing_extracted::total_width {description} {
 
 # Capacitance of the budget rail in fF: Magic extracts the channel's VSS
 # wire, the rail, its partner and the next VSS wire with the kit's rules
-proc sizing_extracted::wire_ff {folder} {
+proc sizing_extracted::wire_ff {folder wire_length} {
     variable wire_width
     variable wire_pitch
-    variable wire_length
     file delete -force $folder
     file mkdir $folder
     set lines {"crashbackups stop" "drc off" "load rail_wire -silent"}
@@ -540,24 +558,46 @@ proc sizing_extracted::source_revision {} {
     return "inputs at commit $commit"
 }
 
-# Prepare one candidate: descriptions, layouts, schematics, extraction and decks
-proc sizing_extracted::prepare {name overrides wire_ff} {
+# Prepare one candidate: descriptions, layouts, schematics, extraction and
+# decks; with level schematic, the schematics alone
+proc sizing_extracted::prepare {name overrides {level extracted}} {
     variable build
     variable gates
     variable root
+    variable wires
+    variable wire_length
+    variable fixed_length
+    variable driver_sites
     set folder [file join $build $name]
     file delete -force $folder
     file mkdir $folder
     progress "$name: [expr {[llength $overrides] ? $overrides : {no overrides}}]"
     write_descriptions $folder $overrides
-    draw $folder
+    if {$level eq "extracted"} {
+        draw $folder
+    }
     schematics $folder
-    extract $folder $name
+    if {$level eq "extracted"} {
+        extract $folder $name
+    }
+
+    # budget wire of the candidate's slice
+    set length $wire_length
+    if {$fixed_length ne ""} {
+        set length $fixed_length
+    } elseif {$level eq "extracted"} {
+        set gate [sites [file join $folder layout fisbox_and2_1.mag]]
+        set tap [sites [file join $root layout fisbox_tap_1.mag]]
+        set length [expr {(2 * $gate + $tap + $driver_sites) * 0.48}]
+    }
+    set wire_ff [wire_ff [file join $folder wire] $length]
+    dict set wires $name [list $length $wire_ff]
+    progress [format "%s: budget wire %.2f fF a rail (%.2f um of Metal1)" $name $wire_ff $length]
 
     # write the Sbox deck and its run folder
     set netlists {}
     foreach cell $gates {
-        dict set netlists $cell [file join $folder extracted $cell.spice]
+        dict set netlists $cell [file join $folder [expr {$level eq "extracted" ? "extracted" : "spice"}] $cell.spice]
     }
     set run [file join $folder sbox]
     file mkdir $run
@@ -577,7 +617,7 @@ proc sizing_extracted::prepare {name overrides wire_ff} {
 }
 
 # Figures of one candidate after its runs
-proc sizing_extracted::figures {name} {
+proc sizing_extracted::figures {name {level extracted}} {
     variable build
     variable gates
     variable corner
@@ -590,9 +630,11 @@ proc sizing_extracted::figures {name} {
     set times [evaluations $values [dict get $corner vdd] $name]
     lassign [worst $times] eval_ns at
     set figures [dict create eval_ns $eval_ns worst_input $at clk_slew_ns [clock_slew $values]]
-    dict set figures sites [sites [file join $folder layout fisbox_and2_1.mag]]
-    if {[sites [file join $folder layout fisbox_xor2_1.mag]] != [dict get $figures sites]} {
-        error "$name: the AND and the XOR differ in width"
+    if {$level eq "extracted"} {
+        dict set figures sites [sites [file join $folder layout fisbox_and2_1.mag]]
+        if {[sites [file join $folder layout fisbox_xor2_1.mag]] != [dict get $figures sites]} {
+            error "$name: the AND and the XOR differ in width"
+        }
     }
     dict set figures width_um [total_width [file join $folder cells fisbox_and2_1.tcl]]
     foreach cell $gates {
@@ -604,10 +646,21 @@ proc sizing_extracted::figures {name} {
     return $figures
 }
 
+# Positive number of an option, or an error naming it
+proc sizing_extracted::option_value {option value unit} {
+    if {![is_number $value] || $value <= 0} {
+        error "$option must be a positive number of $unit, not '$value'"
+    }
+    return $value
+}
+
 proc sizing_extracted::main {argv} {
     variable candidates
+    variable undrawn
     variable build
     variable wire_length
+    variable wire_pitch
+    variable wire_width
     variable high
     variable low
     variable edge
@@ -615,23 +668,52 @@ proc sizing_extracted::main {argv} {
     # read the options and choose the candidates
     set command [join [concat tclsh benches/sizing_extracted/run.tcl $argv]]
     set chosen {}
+    set level extracted
     while {[llength $argv]} {
         set argv [lassign $argv word]
-        if {$word eq "-length"} {
-            set argv [lassign $argv wire_length]
-            if {![is_number $wire_length] || $wire_length <= 0} {
-                error "the wire length must be a positive number of um, not '$wire_length'"
+        switch -- $word {
+            -length - -pitch - -high - -low {
+                if {![llength $argv]} {
+                    error "$word needs a value"
+                }
+                set argv [lassign $argv value]
+                set unit [expr {$word in {-high -low} ? "ns" : "um"}]
+                set value [option_value $word $value $unit]
+                switch -- $word {
+                    -length {set fixed_length $value}
+                    -pitch {set wire_pitch $value}
+                    -high {set high $value}
+                    -low {set low $value}
+                }
             }
-        } else {
-            lappend chosen $word
+            -schematic {
+                set level schematic
+            }
+            -dir {
+                if {![llength $argv]} {
+                    error "-dir needs a folder"
+                }
+                set argv [lassign $argv build]
+                set build [file normalize $build]
+            }
+            default {
+                lappend chosen $word
+            }
         }
     }
+    if {$wire_pitch < $wire_width + 0.18 - 1e-9} {
+        error "the wire pitch $wire_pitch um leaves less than the 0.18 um Metal1 space (M1.b) between $wire_width um wires"
+    }
+    set known $candidates
+    if {$level eq "schematic"} {
+        set known [dict merge $candidates $undrawn]
+    }
     if {![llength $chosen]} {
-        set chosen [dict keys $candidates]
+        set chosen [dict keys $known]
     }
     foreach name $chosen {
-        if {![dict exists $candidates $name]} {
-            error "unknown candidate '$name', expected one of [join [dict keys $candidates] {, }]"
+        if {![dict exists $known $name]} {
+            error "unknown candidate '$name', expected one of [join [dict keys $known] {, }]"
         }
     }
     foreach tool {magic ngspice signoff} {
@@ -643,37 +725,41 @@ proc sizing_extracted::main {argv} {
         error "PDK_ROOT is not set"
     }
 
-    # measure the budget wire
     file mkdir $build
-    set wire_ff [wire_ff [file join $build wire]]
-    progress [format "budget wire: %.2f fF a rail (%.2f um of Metal1)" $wire_ff $wire_length]
-
     # prepare every candidate, then run the simulations
     set jobs {}
     foreach name $chosen {
-        lappend jobs {*}[prepare $name [dict get $candidates $name] $wire_ff]
+        lappend jobs {*}[prepare $name [dict get $known $name] $level]
     }
     run_all $jobs
 
     # print the report
     set table {}
     foreach name $chosen {
-        dict set table $name [figures $name]
+        dict set table $name [figures $name $level]
         progress [format "%s: eval_ns = %.3f" $name [dict get $table $name eval_ns]]
     }
-    puts "* sizing on extracted gates: $command ([source_revision])"
-    puts "* eight extracted gates of equation (1) at ss (mos_ss, 1.08 V, 125 C), 16 inputs after a warm-up cycle"
-    puts [format "* CLK %.1f ns high and %.1f ns low, from sg13g2_buf_8 driving 12 gates, its input an ideal %.0f ps edge" \
+    puts "* sizing on $level gates: $command ([source_revision])"
+    puts "* eight $level gates of equation (1) at ss (mos_ss, 1.08 V, 125 C), 16 inputs after a warm-up cycle"
+    puts [format "* CLK %.2f ns high and %.2f ns low, from sg13g2_buf_8 driving 12 gates, its input an ideal %.0f ps edge" \
         $high $low [expr {$edge * 1000}]]
-    puts [format "* every rail between gates carries %.2f fF, the Magic extraction of %.2f um of channel Metal1" \
-        $wire_ff $wire_length]
+    puts [format "* every rail between gates carries the Magic extraction of a channel's Metal1 rail at a %.2f um pitch (wire_um, wire_ff)" \
+        $wire_pitch]
+    if {$fixed_length ne ""} {
+        puts [format "* every channel is %.2f um long" $fixed_length]
+    } elseif {$level eq "extracted"} {
+        puts "* a channel is as long as the candidate's slice, two gates, the tap and 8 sites of clock driver"
+    } else {
+        puts [format "* every channel is %.2f um long, the slice of the 24-site gates" $wire_length]
+    }
     puts "* eval_ns from CLK rise to the last output rail at 50 %, worst of the 16 inputs"
-    puts "* gate charge at ss from benches/gate_charge.tcl on the candidate's extracted gates"
+    puts "* gate charge at ss from benches/gate_charge.tcl on the candidate's $level gates"
     puts ""
-    puts [format "wire_ff = %.3f" $wire_ff]
     dict for {name figures} $table {
-        set line [format "candidate = %-22s overrides = %-28s sites = %d width_um = %.2f eval_ns = %.3f worst_input = %d clk_slew_ns = %.3f" \
-            $name "{[dict get $candidates $name]}" [dict get $figures sites] [dict get $figures width_um] \
+        set sites [expr {$level eq "extracted" ? [dict get $figures sites] : "undrawn"}]
+        lassign [dict get $wires $name] length wire_ff
+        set line [format "candidate = %-22s overrides = %-28s sites = %s width_um = %.2f wire_um = %.2f wire_ff = %.2f eval_ns = %.3f worst_input = %d clk_slew_ns = %.3f" \
+            $name "{[dict get $known $name]}" $sites [dict get $figures width_um] $length $wire_ff \
             [dict get $figures eval_ns] [dict get $figures worst_input] [dict get $figures clk_slew_ns]]
         foreach cell {fisbox_and2_1 fisbox_xor2_1} short {and xor} {
             append line [format " %s_ned_pct = %.2f %s_ned_a_late_pct = %.2f %s_mean_fc = %.2f" \
