@@ -172,6 +172,28 @@ test pitch-past {a pitch just under the wire width and the 0.18 um space is refu
     sizing_extracted::main {-pitch 0.339 drawn}
 } -returnCodes error -result {the wire pitch 0.339 um leaves less than the 0.18 um Metal1 space (M1.b) between 0.16 um wires}
 
+puts "cell widths"
+
+test sites-gate {a gate drawn at magscale 1 2 is read in sites} -body {
+    sizing_extracted::sites layout/fisbox_and2_1.mag
+} -result 24
+
+test sites-tap {the tap, without a magscale line, is read in 10 nm units} -body {
+    sizing_extracted::sites layout/fisbox_tap_1.mag
+} -result 2
+
+test sites-offsite {a width 5 nm past a whole number of sites is refused} -body {
+    sizing_extracted::sites [file join $cases offsite.mag]
+} -returnCodes error -match glob -result {*offsite.mag: width 12.005 um is not a whole number of sites}
+
+test sites-scale {a garbled magscale is refused} -body {
+    sizing_extracted::sites [file join $cases garbled_scale.mag]
+} -returnCodes error -match glob -result {*garbled_scale.mag: cannot read the magscale '1 x'}
+
+test sites-bbox {a layout without FIXED_BBOX is refused} -body {
+    sizing_extracted::sites [file join $cases no_bbox.mag]
+} -returnCodes error -match glob -result {*no_bbox.mag: no FIXED_BBOX}
+
 puts "budget wire and gate charge"
 
 test wire-sum {the rail's capacitors are summed in fF} -body {

@@ -196,16 +196,22 @@ proc sizing_extracted::extract {folder name} {
     }
 }
 
-# Width of a drawn gate in sites, from its FIXED_BBOX in 5 nm units
+# Width of a drawn cell in sites, from its FIXED_BBOX in the kit's 10 nm
+# units, divided by its magscale where it has one
 proc sizing_extracted::sites {mag} {
     set text [fileutil::cat $mag]
-    if {![regexp -line {^magscale 1 2$} $text]} {
-        error "$mag: expected magscale 1 2"
+    set scale 0.01
+    if {[regexp -line {^magscale (\S+) (\S+)$} $text -> numerator denominator]} {
+        if {![string is integer -strict $numerator] || ![string is integer -strict $denominator]
+                || $numerator < 1 || $denominator < 1} {
+            error "$mag: cannot read the magscale '$numerator $denominator'"
+        }
+        set scale [expr {0.01 * $numerator / $denominator}]
     }
     if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x1 y1 x2 y2]} {
         error "$mag: no FIXED_BBOX"
     }
-    set width [expr {($x2 - $x1) * 0.005}]
+    set width [expr {($x2 - $x1) * $scale}]
     set count [expr {$width / 0.48}]
     if {abs($count - round($count)) > 1e-6} {
         error "$mag: width $width um is not a whole number of sites"
