@@ -113,4 +113,50 @@ test layout-3.4 {a width of two sites is accepted by the same probe} -body {
     verdict "fisbox::begin fisbox_twosites_1 0.96"
 } -result accepted
 
+puts "inverter fingers"
+
+# Write the AND's descriptions with one width changed into a scratch folder
+proc sized_cells {name role width} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set text [regsub -line "^set w_$role\\s+\\S+" [slurp cells/sabl_common.tcl] "set w_$role $width"]
+    set channel [open [file join $folder sabl_common.tcl] w]
+    puts -nonewline $channel $text
+    close $channel
+    file copy -force cells/fisbox_and2_1.tcl $folder
+    return [file join $folder fisbox_and2_1.tcl]
+}
+
+test layout-4.1 {an inverter PMOS of 2.20 um, two full fingers, is accepted} -body {
+    verdict "sabl::widths_checked fisbox_and2_1 [sized_cells invp220 invp 2.20]"
+} -result accepted
+
+test layout-4.2 {an inverter PMOS just past 2.20 um is refused} -body {
+    verdict "sabl::widths_checked fisbox_and2_1 [sized_cells invp221 invp 2.21]"
+} -result "refused: fisbox_and2_1: MP_Q is 2.21 um in the description,\
+    the placement does not draw it (inverter pmos from 0.3 to 2.20 um)"
+
+test layout-4.3 {one finger up to 1.10 um, two past it} -body {
+    verdict {set counts [list [sabl::fingers 1.10] [sabl::fingers 1.11] [sabl::fingers 2.20]]
+        if {$counts ne {1 2 2}} {error "fingers $counts"}}
+} -result accepted
+
+# Width in sites of the AND placed from a scratch description folder
+proc placed_sites {cells} {
+    set ::env(FISBOX_CELLS_DIR) [file dirname $cells]
+    try {
+        set output [place layout/fisbox_and2_1.tcl]
+    } finally {
+        unset ::env(FISBOX_CELLS_DIR)
+    }
+    if {![regexp {layout: fisbox_and2_1 ([0-9.]+) um wide} $output -> width]} {
+        error "placement did not finish: $output"
+    }
+    return [expr {round($width / 0.48)}]
+}
+
+test layout-4.4 {a 1.10 um inverter PMOS keeps 24 sites, a 1.11 um one takes 26} -body {
+    list [placed_sites [sized_cells invp110 invp 1.10]] [placed_sites [sized_cells invp111 invp 1.11]]
+} -result {24 26}
+
 cleanupTests
