@@ -164,6 +164,10 @@ foreach {name option value message} {
     } -returnCodes error -result $message
 }
 
+test option-corner {an unknown corner is refused} -body {
+    sizing_extracted::main {-corner nokit drawn}
+} -returnCodes error -result {unknown corner 'nokit', expected one of ss, tt}
+
 test option-missing {an option without its value is refused} -body {
     sizing_extracted::main -pitch
 } -returnCodes error -result {-pitch needs a value}

@@ -31,8 +31,13 @@ namespace eval sizing_extracted {
         foot376              {invp 2.20 dpdn 0.71 foot 3.76}
     }
 
-    # slow corner of the specification
-    variable corner {lib mos_ss vdd 1.08 temp 125}
+    # corners of the specification, the slow one unless -corner is given
+    variable corners {
+        ss {lib mos_ss vdd 1.08 temp 125}
+        tt {lib mos_tt vdd 1.2 temp 25}
+    }
+    variable corner_name ss
+    variable corner [dict get $corners ss]
 
     # clock timing in ns
     # The high phase is longer than the drawn gates need, so that a slow
@@ -345,7 +350,7 @@ proc sizing_extracted::measurement_names {} {
     return $names
 }
 
-# Deck of the eight gates joined by equation (1) at ss
+# Deck of the eight gates joined by equation (1) at the chosen corner
 proc sizing_extracted::deck {netlists wire_ff} {
     variable corner
     variable sbox
@@ -356,7 +361,7 @@ proc sizing_extracted::deck {netlists wire_ff} {
     set half [expr {$vdd / 2.0}]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set lines [list "* eight extracted gates of equation (1) at ss" \
+    set lines [list "* eight gates of equation (1) at $lib" \
         ".lib [file join $models cornerMOSlv.lib] $lib" ".temp $temp" \
         ".include $stdcells"]
     foreach cell [dict keys $netlists] {
@@ -617,7 +622,7 @@ proc sizing_extracted::prepare {name overrides {level extracted}} {
         set log [file join $folder gate_charge_$cell.txt]
         set bench [file join $root benches gate_charge.tcl]
         lappend jobs $name/gate_charge_$cell \
-            "exec tclsh '$bench' -corner ss -netlist '[dict get $netlists $cell]' -dir '$folder/gate_charge/$cell' $cell > '$log' 2> '$log.err'"
+            "exec tclsh '$bench' -corner $::sizing_extracted::corner_name -netlist '[dict get $netlists $cell]' -dir '$folder/gate_charge/$cell' $cell > '$log' 2> '$log.err'"
     }
     return $jobs
 }
@@ -661,6 +666,9 @@ proc sizing_extracted::option_value {option value unit} {
 }
 
 proc sizing_extracted::main {argv} {
+    variable corners
+    variable corner
+    variable corner_name
     variable candidates
     variable undrawn
     variable build
@@ -694,6 +702,16 @@ proc sizing_extracted::main {argv} {
             }
             -schematic {
                 set level schematic
+            }
+            -corner {
+                if {![llength $argv]} {
+                    error "-corner needs a value"
+                }
+                set argv [lassign $argv corner_name]
+                if {![dict exists $corners $corner_name]} {
+                    error "unknown corner '$corner_name', expected one of [join [dict keys $corners] {, }]"
+                }
+                set corner [dict get $corners $corner_name]
             }
             -dir {
                 if {![llength $argv]} {
@@ -746,7 +764,9 @@ proc sizing_extracted::main {argv} {
         progress [format "%s: eval_ns = %.3f" $name [dict get $table $name eval_ns]]
     }
     puts "* sizing on $level gates: $command ([source_revision])"
-    puts "* eight $level gates of equation (1) at ss (mos_ss, 1.08 V, 125 C), 16 inputs after a warm-up cycle"
+    dict with corner {
+        puts "* eight $level gates of equation (1) at $corner_name ($lib, $vdd V, $temp C), 16 inputs after a warm-up cycle"
+    }
     puts [format "* CLK %.2f ns high and %.2f ns low, from sg13g2_buf_8 driving 12 gates, its input an ideal %.0f ps edge" \
         $high $low [expr {$edge * 1000}]]
     puts [format "* every rail between gates carries the Magic extraction of a channel's Metal1 rail at a %.2f um pitch (wire_um, wire_ff)" \
@@ -759,7 +779,7 @@ proc sizing_extracted::main {argv} {
         puts [format "* every channel is %.2f um long, the slice of the 24-site gates" $wire_length]
     }
     puts "* eval_ns from CLK rise to the last output rail at 50 %, worst of the 16 inputs"
-    puts "* gate charge at ss from benches/gate_charge.tcl on the candidate's $level gates"
+    puts "* gate charge at $corner_name from benches/gate_charge.tcl on the candidate's $level gates"
     puts ""
     dict for {name figures} $table {
         set sites [expr {$level eq "extracted" ? [dict get $figures sites] : "undrawn"}]
