@@ -1,0 +1,2 @@
+# Metal2 tracks shifted by half a phase step
+make_tracks Metal2 -x_offset 0.03 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42
