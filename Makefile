@@ -19,7 +19,7 @@ define revision
 $$(git log -1 --format=%h -- $(1))$$(git diff --quiet HEAD -- $(1) || echo ' with uncommitted changes')
 endef
 
-.PHONY: all layouts build views sizing sizing-extracted rails review test unit signoff check-kit clean
+.PHONY: all layouts build views sizing sizing-extracted rails review tracks test unit signoff check-kit clean
 
 all: layouts views sizing rails
 
@@ -75,6 +75,10 @@ sizing-extracted: check-kit
 	mkdir -p build
 	tclsh benches/sizing_extracted/run.tcl > build/sizing_extracted.txt
 	mv build/sizing_extracted.txt benches/sizing_extracted/results.txt
+
+# Free vertical Metal2 tracks over every cell, from the committed LEF views
+tracks:
+	tclsh layout/m2tracks.tcl $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
 
 # Review benches on the extracted gates, figures of the design review
 review: check-kit
