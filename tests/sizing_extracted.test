@@ -176,6 +176,38 @@ test pitch-past {a pitch just under the wire width and the 0.18 um space is refu
     sizing_extracted::main {-pitch 0.339 drawn}
 } -returnCodes error -result {the wire pitch 0.339 um leaves less than the 0.18 um Metal1 space (M1.b) between 0.16 um wires}
 
+puts "report"
+
+# Candidate folder as a finished run leaves it, with every gate firing 1 ns
+# after CLK and the gate charge figures of the case
+proc finished_run {folder name} {
+    set run [file join $folder $name]
+    file delete -force $run
+    file mkdir [file join $run sbox] [file join $run layout]
+    fileutil::writeFile [file join $run sbox sbox.log] [log_text [clean_values 0.01]]\n
+    sizing_extracted::write_descriptions $run {}
+    foreach cell {fisbox_and2_1 fisbox_xor2_1} {
+        file copy layout/$cell.mag [file join $run layout]
+        file copy [file join $::cases gate_charge.txt] [file join $run gate_charge_$cell.txt]
+    }
+}
+
+test report-reuse {a finished run is reported again with its wire and figures} -setup {
+    set folder [file normalize [file join build tests sizing_extracted reuse]]
+    finished_run $folder drawn
+} -body {
+    set line [lindex [regexp -all -inline -line {^candidate = .*$} [exec [info nameofexecutable] \
+        benches/sizing_extracted/run.tcl -reuse -dir $folder drawn 2>/dev/null]] 0]
+    regexp -inline {sites = \d+ .* eval_ns = [0-9.]+} $line
+} -match glob -result {{sites = 24 width_um = * wire_um = 27.84 wire_ff = 12.65 eval_ns = 1.000}}
+
+test report-reuse-missing {a candidate without a finished run is refused} -body {
+    set folder [file normalize [file join build tests sizing_extracted empty]]
+    file delete -force $folder
+    file mkdir $folder
+    sizing_extracted::main [list -reuse -dir $folder drawn]
+} -returnCodes error -match glob -result {drawn: no run to report in *empty/drawn}
+
 puts "cell widths"
 
 test sites-gate {a gate drawn at magscale 1 2 is read in sites} -body {

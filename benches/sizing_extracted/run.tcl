@@ -64,6 +64,7 @@ namespace eval sizing_extracted {
     variable wire_pitch 0.34
     variable wire_length 27.84
     variable fixed_length ""
+    variable reuse 0
     variable driver_sites 8
     variable wires {}
 
@@ -579,17 +580,25 @@ proc sizing_extracted::prepare {name overrides {level extracted}} {
     variable wire_length
     variable fixed_length
     variable driver_sites
+    variable reuse
     set folder [file join $build $name]
-    file delete -force $folder
-    file mkdir $folder
-    progress "$name: [expr {[llength $overrides] ? $overrides : {no overrides}}]"
-    write_descriptions $folder $overrides
-    if {$level eq "extracted"} {
-        draw $folder
-    }
-    schematics $folder
-    if {$level eq "extracted"} {
-        extract $folder $name
+    if {$reuse} {
+        if {![file isfile [file join $folder sbox sbox.log]]} {
+            error "$name: no run to report in $folder"
+        }
+        progress "$name: the run already in $folder"
+    } else {
+        file delete -force $folder
+        file mkdir $folder
+        progress "$name: [expr {[llength $overrides] ? $overrides : {no overrides}}]"
+        write_descriptions $folder $overrides
+        if {$level eq "extracted"} {
+            draw $folder
+        }
+        schematics $folder
+        if {$level eq "extracted"} {
+            extract $folder $name
+        }
     }
 
     # budget wire of the candidate's slice
@@ -604,6 +613,9 @@ proc sizing_extracted::prepare {name overrides {level extracted}} {
     set wire_ff [wire_ff [file join $folder wire] $length]
     dict set wires $name [list $length $wire_ff]
     progress [format "%s: budget wire %.2f fF a rail (%.2f um of Metal1)" $name $wire_ff $length]
+    if {$reuse} {
+        return {}
+    }
 
     # write the Sbox deck and its run folder
     set netlists {}
@@ -666,6 +678,9 @@ proc sizing_extracted::option_value {option value unit} {
 }
 
 proc sizing_extracted::main {argv} {
+    variable wires
+    variable fixed_length
+    variable reuse
     variable corners
     variable corner
     variable corner_name
@@ -680,6 +695,10 @@ proc sizing_extracted::main {argv} {
     variable edge
 
     # read the options and choose the candidates
+    variable defaults
+    dict for {name value} $defaults {
+        set $name $value
+    }
     set command [join [concat tclsh benches/sizing_extracted/run.tcl $argv]]
     set chosen {}
     set level extracted
@@ -702,6 +721,9 @@ proc sizing_extracted::main {argv} {
             }
             -schematic {
                 set level schematic
+            }
+            -reuse {
+                set reuse 1
             }
             -corner {
                 if {![llength $argv]} {
@@ -755,7 +777,9 @@ proc sizing_extracted::main {argv} {
     foreach name $chosen {
         lappend jobs {*}[prepare $name [dict get $known $name] $level]
     }
-    run_all $jobs
+    if {!$reuse} {
+        run_all $jobs
+    }
 
     # print the report
     set table {}
@@ -764,6 +788,9 @@ proc sizing_extracted::main {argv} {
         progress [format "%s: eval_ns = %.3f" $name [dict get $table $name eval_ns]]
     }
     puts "* sizing on $level gates: $command ([source_revision])"
+    if {$reuse} {
+        puts "* report of the runs already in [file tail $build], simulated by the same command without -reuse"
+    }
     dict with corner {
         puts "* eight $level gates of equation (1) at $corner_name ($lib, $vdd V, $temp C), 16 inputs after a warm-up cycle"
     }
@@ -798,6 +825,12 @@ proc sizing_extracted::main {argv} {
 
 source [file join $sizing_extracted::root gen views.tcl]
 source [file join $sizing_extracted::root benches gate_charge.tcl]
+
+# Options of a run start from these values in every call of main
+set sizing_extracted::defaults [dict create \
+    fixed_length "" reuse 0 wire_pitch $sizing_extracted::wire_pitch \
+    high $sizing_extracted::high low $sizing_extracted::low corner_name ss \
+    corner [dict get $sizing_extracted::corners ss] build $sizing_extracted::build]
 
 # run unless sourced by a test
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
