@@ -19,7 +19,7 @@ define revision
 $$(git log -1 --format=%h -- $(1))$$(git diff --quiet HEAD -- $(1) || echo ' with uncommitted changes')
 endef
 
-.PHONY: all layouts build views sizing sizing-extracted rails review tracks test unit signoff check-kit clean
+.PHONY: all layouts build views sizing sizing-extracted sizing-glitch rails review tracks test unit signoff check-kit clean
 
 all: layouts views sizing rails
 
@@ -71,14 +71,35 @@ rails: check-kit
 	mv build/rails.txt benches/rails_cells.txt
 
 # Sizing candidates drawn, extracted and joined by equation (1), at ss
+# Sizing on extracted gates, each channel rail coupled to its partner: the
+# library's sizing and a wider inverter NMOS, the library's sizing at tt and
+# with a 5.2 ns clock; every drawn candidate with the whole wire to ground, at
+# the 0.48 and the 0.34 um pitch, and undrawn sizes from their schematics
+CHOSEN := invp220_dpdn071_pre032_invn060
+SIZING := tclsh benches/sizing_extracted/run.tcl
+SIZING_REPORT = > build/sizing_extracted.txt && mv build/sizing_extracted.txt benches/sizing_extracted/$(1)
 sizing-extracted: check-kit
 	mkdir -p build
-	tclsh benches/sizing_extracted/run.tcl > build/sizing_extracted.txt
-	mv build/sizing_extracted.txt benches/sizing_extracted/results.txt
+	$(SIZING) $(CHOSEN) invp220_dpdn071_pre032_invn094 $(call SIZING_REPORT,results.txt)
+	$(SIZING) -corner tt -dir build/sizing_extracted_tt $(CHOSEN) $(call SIZING_REPORT,results_tt.txt)
+	$(SIZING) -high 2.6 -low 2.6 -dir build/sizing_extracted_period $(CHOSEN) $(call SIZING_REPORT,results_period.txt)
+	$(SIZING) -grounded -dir build/sizing_extracted_grounded $(call SIZING_REPORT,results_grounded.txt)
+	$(SIZING) -grounded -pitch 0.34 -dir build/sizing_extracted_p034 first invp110_dpdn071 invp220_dpdn071_pre032 \
+		$(call SIZING_REPORT,results_pitch034.txt)
+	$(SIZING) -grounded -schematic -length 29.76 -dir build/sizing_schematic invp110_dpdn071 invp220_dpdn071_pre032 \
+		dpdn094 dpdn094_foot376 dpdn100_foot376 dpdn150_foot376 dpdn150_foot564_invp330 foot376 \
+		$(call SIZING_REPORT,results_schematic.txt)
 
-# Free vertical Metal2 tracks over every cell, from the committed LEF views
-tracks:
-	tclsh layout/m2tracks.tcl $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
+# The library's sizing with the 0.35 um inverter NMOS of the earlier gates and
+# coupled channel rails: the run is refused, because a losing rail passes 10 %
+# of VDD, and the report keeps that refusal, so this target ignores the
+# bench's exit status
+sizing-glitch: check-kit
+	mkdir -p build
+	-$(SIZING) -dir build/sizing_extracted_glitch invp220_dpdn071_pre032 > build/sizing_glitch.txt 2> build/sizing_glitch.err
+	grep -q "refused = " build/sizing_glitch.txt
+	mv build/sizing_glitch.txt benches/sizing_extracted/results_glitch.txt
+
 
 # Review benches on the extracted gates, figures of the design review
 review: check-kit

@@ -1,17 +1,18 @@
 # SABL sense amplifier, footer and output inverters
 
-# sizes in um, chosen by the sizing bench at ss (doc/sizing.rst)
+# sizes in um, chosen on the extracted gates at ss (user guide, Gate sizing)
 # The footer is drawn as two fingers of half its width, the widest that keep
-# 0.30 um (pSD.j) from the ties under the VSS rail.
+# 0.30 um (pSD.j) from the ties under the VSS rail. The inverter PMOS is drawn
+# as two fingers in each half, which makes the gate 26 sites wide.
 set l       0.13
-set w_pre   0.5
+set w_pre   0.32
 set w_xp    0.35
 set w_xn    0.71
 set w_eq    0.3
 set w_foot  1.88
-set w_invp  0.75
-set w_invn  0.35
-set w_dpdn  0.5
+set w_invp  2.20
+set w_invn  0.60
+set w_dpdn  0.71
 
 # sense amplifier
 device MP_PRE1 precharge pmos $w_pre  $l {OUT   CLK   VDD VDD}

@@ -100,6 +100,25 @@ XOR        ss      after   2.27      2.36    2.33    2.65       0.49    26.55
 The AND meets its row at both corners. The XOR does not, and its row stays
 open in ``signoff/pending``.
 
+The gates were then resized for speed and drawn 26 sites wide (see
+:doc:`sizing`): DPDN devices of 0.71 um, two inverter PMOS fingers of 1.10 um
+in each half, a 0.60 um inverter NMOS and a 0.32 um precharge PMOS. The table
+gives the library's gates as ``signoff run signoff/fisbox.toml`` measured
+them on the layout of commit LAYOUT_COMMIT.
+
+=========  ======  ========  ======  ======  =========  ======  ======
+Gate       Corner  Together  B late  A late  Late fall  Memory  Mean
+=========  ======  ========  ======  ======  =========  ======  ======
+AND        tt      0.87      0.52    2.47    0.68       0.27    35.58
+AND        ss      0.90      0.58    2.23    0.51       0.29    31.42
+XOR        tt      1.82      1.87    1.91    2.17       0.42    35.93
+XOR        ss      1.83      1.87    1.92    2.14       0.45    31.74
+=========  ======  ========  ======  ======  =========  ======  ======
+
+The wider DPDN lowers the XOR's spread from 2.36 % to 1.87 % at ss, and the
+AND still meets its row, now worst with the pairs together. Both gates draw
+about 20 % more charge a cycle than the 24-site gates.
+
 What was changed
 ----------------
 

@@ -413,3 +413,95 @@ guide's charge page gives the full table.
        reason as the XOR's spread (row 12).
      - ``tests/leaf.test`` with cases just inside and just past 0.05 fF;
        the B pair is a listed miss.
+
+Review of the sizing for speed
+------------------------------
+
+A reviewer who had no part in the sizing was given the requirements and the
+plan (two inverter PMOS fingers in a 26-site gate, 0.71 um DPDN devices,
+channels at the 0.48 um Metal1 pitch, and the 1.45 ns target recorded as out
+of reach) and worked cases on the extracted 26-site gates at ss and tt. The
+reviewer's decks were built from the sizing bench's procedures; the figures
+that the table quotes from them are marked as the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 18
+     - The outer pair of each channel has a slice rail on one side, 0.22 um
+       away (M1.e), and a VSS wire on the other at the track space, so its
+       two rails differ by 1.81 fF over 29.76 um (reviewer's Magic run),
+       nine times the 0.2 fF of ``rail_balance``. The 0.34 um budget had the
+       same fault.
+     - high
+     - The floorplan budget keeps the track space (0.32 um) from the slice
+       rails on both sides of every channel, which the macro's area of about
+       1594 um2 includes.
+     - The floorplan page; ``spec:rail_balance`` on the macro, open until
+       it is drawn.
+   * - 19
+     - The sizing bench put each channel wire to ground, but 3.17 of its
+       6.84 fF couples a rail to its partner. When the partner rises, the
+       losing rail is held only by its inverter NMOS, and with the 0.35 um
+       NMOS it reaches 0.150 V at ss, over the bench's 10 % of VDD.
+     - medium
+     - The bench now couples each rail to its partner by default
+       (``-grounded`` keeps the old model), and refuses the library's
+       earlier 0.35 um inverter NMOS. The inverter NMOS is now 0.60 um, which
+       holds the losing rail to LOWRAIL V at ss.
+     - ``make sizing-extracted`` (``results.txt``) and ``make
+       sizing-glitch`` (``results_glitch.txt``, the refused run);
+       ``tests/sizing_extracted.test``.
+   * - 20
+     - The XOR still fails its gate charge row with the chosen sizes
+       (1.91 % at ss).
+     - high
+     - No fix in the sizing. The wider DPDN lowers the spread from 2.36 %,
+       and the rest comes from the unequal ``B`` and ``B_N`` lines of row
+       12.
+     - ``spec:gate_charge_xor``, open in ``signoff/pending``.
+   * - 21
+     - The plan gave no evaluation time for the chosen sizing, so no clock
+       period could be taken from it.
+     - medium
+     - The bench reports the library's sizing at ss and tt and with a 5.2 ns
+       clock at ss (2.6 ns high), which every input passes.
+     - ``results.txt``, ``results_tt.txt`` and ``results_period.txt`` of
+       the sizing bench.
+   * - 22
+     - The plan's area of about 1500 um2 left out the channels' edge spaces,
+       and its 6.4 fF rail was for the 27.84 um slice of the 24-site gates.
+     - low
+     - The budget is 1594 um2, and the bench sizes each channel from the
+       candidate's slice (6.84 fF for 29.76 um).
+     - The floorplan page; the bench's ``wire_um`` and ``wire_ff``.
+   * - 23
+     - The bench clocks the gates from ``sg13g2_buf_8``, 13 sites wide,
+       while the floorplan budgets 8 sites for the driver. The reviewer's
+       deck with an 8-site ``sg13g2_buf_4`` and 12 fF of CLK wire gave a
+       0.118 ns CLK slew at ss against 0.076 ns.
+     - low
+     - Not fixed here. The clock driver ``fisbox_clkbuf_4`` is still to be
+       drawn and sized for this load, and the bench then takes it.
+     - ``review:clock_driver_slew`` in ``signoff/pending``.
+
+Checked by the reviewer's decks and not a fault: the AND's gate charge row at
+ss and tt, a late falling input (600 ps), port ``x3`` 100 ps late (a charge
+spread of the eight gates of 0.29 % against 0.28 %), the precharge of every
+rail within 0.6 ns of CLK falling at ss, a 2.9 ns clock at ss (2.1 ns high),
+leakage (1.8 nA in precharge), DRC, LVS and abutment of the 26-site gates, pin access
+in 112 placements, latch-up distances (11.85 um from the tap, 16.3 um for
+an 8-site driver) and rule NW.d (1.14 um from N+ active to the cell edge).
+The reviewer did not run the XOR's gate charge at tt, RC extraction,
+mismatch samples or the start-up bench. The leaf rail test found one more case
+after the review: joining the second inverter finger to the first on level B put
+``OUT`` poly under ``Q``'s wire and raised the gates' worst coupling
+difference (``Q`` and ``Q_N`` to ``OUT``) from 0.191 to 0.208 fF, over the
+0.2 fF that ``tests/leaf.test`` holds each gate to. The fingers are now
+joined above the PMOS, which gives 0.199 fF.

@@ -16,23 +16,25 @@ The widths come from the committed LEF views (``lef/*.lef``), which
 ===================  ===========  =====  ==============================
 Cell                 Width (um)   Sites  Source
 ===================  ===========  =====  ==============================
-``fisbox_and2_1``    11.52        24     drawn
-``fisbox_xor2_1``    11.52        24     drawn, same placement
+``fisbox_and2_1``    12.48        26     drawn
+``fisbox_xor2_1``    12.48        26     drawn, same placement
 ``fisbox_tap_1``     0.96         2      drawn
 ``fisbox_fill_1``    0.48         1      drawn
 ``fisbox_clkbuf_4``  3.84 (est.)  8      not drawn; two inverters sized
                                          for the CLK load of eight gates
 ===================  ===========  =====  ==============================
 
-A slice is ``AND, tap, XOR``, 24.00 um wide. The slice that holds the clock
-driver is 27.84 um wide, and the other three are filled to the same width with
-``fisbox_fill_1`` so that the slices are pitch-matched.
+The gates are 26 sites wide since the sizing on the extracted gates gave each
+half a second inverter PMOS finger (see :doc:`sizing`). A slice is ``AND, tap,
+XOR``, 25.92 um wide. The slice that holds the clock driver is 29.76 um wide,
+and the other three are filled to the same width with ``fisbox_fill_1`` so
+that the slices are pitch-matched.
 
-The tap sits between the AND and the XOR of every slice. The farthest NMOS
-active of a gate is 0.66 um from its outer edge, so it lies 10.9 um from the
-tap. The clock driver at the end of its slice lies at most about 15.4 um from
-the tap. Both are within the 20 um of the SG13G2 layout rules, rules LU.a and
-LU.b.
+The tap sits between the AND and the XOR of every slice. The farthest active
+of a gate, the outer inverter PMOS finger, is 0.63 um from its outer edge, so
+it lies 11.9 um from the tap. The clock driver at the end of its slice lies at
+most about 16.3 um from the tap. Both are within the 20 um of the SG13G2
+layout rules, rules LU.a and LU.b.
 
 Form of the floorplan
 ---------------------
@@ -41,16 +43,19 @@ The architecture leaves two forms open: abutted slices that share rails, with
 every rail pair on Metal2 over the cells, or slices separated by Metal1
 routing channels that do not share rails.
 
-The gates carry Metal2 of their own, all of it within x = 3.2 to 8.3 um of
+The gates carry Metal2 of their own, all of it within x = 3.7 to 8.8 um of
 each gate. The ``N1`` and ``N2`` lines from the sense amplifier to the tops
 of the pull-down network lie within y = 0.70 to 1.83 um (the OBS of the LEF
 view), and the lines that join the two halves of ``B_N`` (y = 2.66 to
 2.89 um) and of ``B`` (y = 3.07 to 3.28 um) are part of those pins. A Metal2
 pair running along a slice would have to pass over these lines in every
 gate, and a pair crossing a slice on Metal2 needs the same layer to turn.
-Over the gates, Metal2 is free in the outer 3.2 um of each side, between
+Over the gates, Metal2 is free in the outer 3.4 um of each side, between
 y = 1.83 and 2.66 um, and above y = 3.28 um, where the pins also need their
-Via1.
+Via1. ``make tracks`` (``tclsh layout/m2tracks.tcl``) counts the vertical
+Metal2 tracks of the platform that cross a whole gate: 16 or 17 of the 29 or
+30 tracks over each gate are free, depending on the phase of the cell against
+the track grid.
 
 The macro therefore uses **Metal1 channels between the slices**. Each slice
 keeps its own VDD and VSS rails, the pairs run horizontally on Metal1 in the
@@ -76,25 +81,28 @@ minimum-width Metal1 wires with one free track between them (0.52 um apart)
 couple 0.061 fF/um in the typical style of the kit's Magic extraction
 (``tclsh benches/review/track_coupling.tcl`` on commit 36ad0f3), so a rail
 beside another pair breaks the 0.2 fF of ``coupling_balance`` after 3.3 um.
-With the Metal1 pitch of 0.34 um that is 1.02 um a pair.
 
-Each slice's pair from its AND to its XOR (T1 to T4) also runs in a channel,
-because the row itself has no free Metal1 between the two gates. T1 can use
-only the channel below slice ``y3``.
+The channel tracks sit at the platform's Metal1 pitch of 0.48 um, not at the
+0.34 um that the Metal1 rules allow. The wider space halves the capacitance of
+every rail (6.40 against 12.65 fF for 27.84 um of rail between its partner and
+a VSS wire, extracted by the sizing bench), and that is worth 0.23 ns of
+evaluation at ss on the extracted gates (see :doc:`sizing`). A pair therefore
+takes 1.44 um of channel, and each channel keeps 0.32 um, the same space as
+between its tracks, from the 0.44 um rails of the slices on both sides.
 
 =========================  =====================================  =====  ===========
 Channel                    Pairs                                  Pairs  Height (um)
 =========================  =====================================  =====  ===========
-``y3`` to ``y2``           X0, X1, X2, X3 to both slices, Y3, T1  6      6.6
-``y2`` to ``y1``           X3, Y3 to T3, Y2, T2, T3               5      5.5
-``y1`` to ``y0``           X2, Y2 to T4, Y1, Y0, T4               5      5.5
+``y3`` to ``y2``           X0, X1, X2, X3 to both slices, Y3, T1  6      9.28
+``y2`` to ``y1``           X3, Y3 to T3, Y2, T2, T3               5      7.84
+``y1`` to ``y0``           X2, Y2 to T4, Y1, Y0, T4               5      7.84
 =========================  =====================================  =====  ===========
 
-Each channel also keeps 0.22 um (rule M1.e) from the 0.44 um rails of the
-slices on both sides, which is included in the heights above. The inputs
-enter on Metal2 along the left edge and the outputs leave along the right
-edge, each as four pairs of three Metal2 tracks at the 0.42 um pitch of the
-platform, about 5 um a side.
+Each slice's pair from its AND to its XOR (T1 to T4) also runs in a channel,
+because the row itself has no free Metal1 between the two gates. T1 can use
+only the channel below slice ``y3``. The inputs enter on Metal2 along the left
+edge and the outputs leave along the right edge, each as four pairs of three
+Metal2 tracks at the 0.42 um pitch of the platform, about 5 um a side.
 
 Area
 ----
@@ -102,16 +110,17 @@ Area
 =========================  ============================  ===========
 Part                       Size                          Area (um2)
 =========================  ============================  ===========
-Four slices                27.84 x 3.78 each             421
-Three channels             27.84 x 17.6                  490
-Input and output columns   2 x 5.0 x 32.7                327
-Macro                      37.8 x 32.7                   about 1240
+Four slices                29.76 x 3.78 each             450
+Three channels             29.76 x 24.96                 743
+Input and output columns   2 x 5.0 x 40.08               401
+Macro                      39.76 x 40.08                 about 1594
 =========================  ============================  ===========
 
-The budget is about 1240 um2, two and a half times the 500 um2 of the first
-plan. The gates are 11.52 um wide because each is drawn as two mirrored
-halves around its sense amplifier, with one finger of the 1.88 um footer in
-each half (see the sizing page), and the
-channels cost as much as the slices. The area goal of the macro is set from
-this budget once the macro is drawn and measured; until then it is the open
-item ``goal:sbox4_area`` of ``signoff/pending``.
+The budget is about 1594 um2, 29 % over the area goal of 1240 um2 that the
+first budget set, with the 24-site gates and channels at the 0.34 um pitch.
+The wider gates add 63 um2 to the slices and the channels, and the wider
+channel pitch adds 219 um2 to the channels and 74 um2 to the columns. Both buy evaluation time,
+which the macro needs more than area (see :doc:`sizing`). The area goal stays
+as it is, and the macro's measured area is judged against it once the macro is
+drawn; until then it is the open item ``fisbox:goals:fisbox_sbox4.area_um2`` of
+``signoff/pending``.

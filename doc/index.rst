@@ -44,8 +44,8 @@ Cells
 =================  =============================  ===================================  =====  =====
 Cell               Q while CLK is high            Q_N while CLK is high                Width  Tr.
 =================  =============================  ===================================  =====  =====
-``fisbox_and2_1``  ``A.B``                        ``A_N.(B + B_N) + B_N.(A + A_N)``    11.52  18
-``fisbox_xor2_1``  ``A.B_N + A_N.B``              ``A.B + A_N.B_N``                    11.52  18
+``fisbox_and2_1``  ``A.B``                        ``A_N.(B + B_N) + B_N.(A + A_N)``    12.48  18
+``fisbox_xor2_1``  ``A.B_N + A_N.B``              ``A.B + A_N.B_N``                    12.48  18
 ``fisbox_tap_1``   NWell tie to VDD               substrate tie to VSS                 0.96   0
 ``fisbox_fill_1``  rails and NWell only           no device                            0.48   0
 =================  =============================  ===================================  =====  =====
@@ -82,13 +82,13 @@ draw.
 - VDD and VSS are 0.44 um Metal1 rails centred on the cell's top and bottom
   edges, as in the kit's cells. NWell runs from y = 1.75 to 4.17 um and
   0.24 um past each side.
-- The gates are 24 sites (11.52 um) wide and mirror-symmetric about their
+- The gates are 26 sites (12.48 um) wide and mirror-symmetric about their
   centre line. The sense amplifier sits in the centre: the cross-coupled
   NMOS ``X1`` and ``X2`` with the equaliser between them, and the
   cross-coupled PMOS above. Each half holds, from the centre outwards, its
   three-transistor DPDN cluster, its A input device, one 0.94 um finger of
   the footer with the precharge transistor above it, and the output inverter
-  of its rail. ``Q`` is on the left edge and ``Q_N`` on the right.
+  of its rail, whose PMOS has a second 1.10 um finger outside ``Q``. ``Q`` is on the left edge and ``Q_N`` on the right.
 - The A devices sit in their own strip beside the footer and share no
   diffusion with the DPDN clusters; each cluster's internal node (``xa`` or
   ``xb``) reaches its A device over a Metal1 jumper of 1.7 um, where the
@@ -101,7 +101,10 @@ draw.
   to the DPDN tops (y = 0.70 to 1.83 um, listed as obstructions in the LEF
   view) and the lines that join the two halves of ``B`` (y = 3.07 to
   3.28 um) and of ``B_N`` (y = 2.66 to 2.89 um), which belong to those pins.
-  All of it lies within x = 3.2 to 8.3 um.
+  All of it lies within x = 3.7 to 8.8 um. ``make tracks``
+  (``tclsh layout/m2tracks.tcl``) counts the platform's vertical Metal2
+  tracks that cross a whole gate clear of it: 16 or 17 of the 29 or 30 over
+  each gate, by the phase of the cell against the track grid.
 - Every signal pin holds a Metal1 bar at least 0.71 um long and 0.21 um high,
   so a Via1 on a Metal2 track of the ORFS platform (0.42 um pitch) lands
   inside it wherever the cell is placed on the site grid.

@@ -2,10 +2,151 @@ Gate sizing
 ===========
 
 The AND and XOR gates carry every level of the Sbox, so their transistor
-widths set the evaluation time of the whole design. They are sized at the slow
-corner (``mos_ss``, 1.08 V, 125 C) on a six-level chain that reproduces the
-longest path of the PRIDE Sbox-4, and the narrowest sizing that evaluates the
-chain within 1.47 ns is kept. Both gates use the same widths.
+widths set the evaluation time of the whole design. Both gates use the same
+widths, chosen at the slow corner (``mos_ss``, 1.08 V, 125 C) on the eight
+extracted gates joined by equation (1), as the macro joins them. The library
+draws these sizes:
+
+===================  ======================  =======================
+Role                 Devices                 W (um)
+===================  ======================  =======================
+Precharge            MP_PRE1, MP_PRE2        0.5
+Cross-coupled pmos   MP_X1, MP_X2            0.30
+Cross-coupled nmos   MN_X1, MN_X2            0.71
+Equaliser            MN_EQ                   0.3
+Footer               MN_FOOT                 1.88 (2 x 0.94)
+Inverter pmos        MP_Q, MP_QN             2.20 (2 x 1.10 each)
+Inverter nmos        MN_Q, MN_QN             0.35
+Pull-down network    MN_A to MN_BN2 (six)    0.71
+===================  ======================  =======================
+
+Each gate is 26 sites (12.48 um) wide, with a total transistor width of
+14.56 um. The inverter PMOS takes two fingers in each half of the gate, the
+second one outside the ``Q`` column with its own VDD contact, and that finger
+is what makes the gate two sites wider than the 24-site placement.
+
+Sizing on the extracted gates
+-----------------------------
+
+The sizing is measured by ``make sizing-extracted`` (``tclsh
+benches/sizing_extracted/run.tcl``). For each candidate the bench writes the
+circuit descriptions with the candidate's widths, draws both gates with the
+layout generator (``FISBOX_CELLS_DIR`` points it at the candidate's
+descriptions), extracts them with ``signoff extract`` into the candidate's
+folder and simulates the eight extracted gates joined by equation (1), for all
+16 inputs after a warm-up cycle. It also runs the gate charge bench on the
+candidate's extracted gates, so that speed is never bought with balance.
+
+==========================  =================================================
+Condition                   Value
+==========================  =================================================
+Corner                      ss (``mos_ss``, 1.08 V, 125 C); ``-corner tt``
+                            for the typical one
+Input pairs                 each from an extracted AND on the same clock, its
+                            B pair set, its A pair fed by ideal sources
+Wire                        on every rail between gates, a channel rail as
+                            long as the candidate's slice (two gates, the tap
+                            and 8 sites of clock driver), drawn and extracted
+                            by the bench between its partner rail and a VSS
+                            wire at the channel pitch of the floorplan budget
+                            (``-pitch``, 0.48 um)
+Output load                 one gate input on each output rail
+CLK                         from ``sg13g2_buf_8`` driving the 12 extracted
+                            CLK pins, which gives a 0.076 ns slew (20 to
+                            80 %) at ss, 4 ns high and 2 ns low
+``eval_ns``                 CLK rise to the last output rail, both at 50 %,
+                            worst of the 16 inputs
+==========================  =================================================
+
+A run is refused if any gate's right rail has not risen when CLK falls, or a
+rail that must stay low passes 10 % of VDD. The reports are kept in
+``benches/sizing_extracted/``, each with a header that names its command and
+the last commit of its inputs.
+
+Candidates
+~~~~~~~~~~
+
+The candidates below were drawn, extracted and simulated at ss with the
+channels at the 0.48 um pitch (``results.txt``). Width is the total transistor
+width of one gate, the wire is that of one rail, the charge is the gate charge
+bench's mean charge a cycle, and the spreads are its ``ned_pct`` (the worse of
+the pairs arriving together and B late) and its spread with A late.
+
+==========================  ====================  =====  ======  =====  =======  ======  ============  ============
+Candidate                   Widths (um)           Sites  Width   Wire   eval_ns  Charge  AND spread,   XOR spread,
+                                                         (um)    (fF)            (fC)    A late (%)    A late (%)
+==========================  ====================  =====  ======  =====  =======  ======  ============  ============
+TABLE048
+==========================  ====================  =====  ======  =====  =======  ======  ============  ============
+
+The charge is the AND's; the XOR draws 0.3 fC more in every candidate. The
+inverter PMOS and the pull-down network are the two devices that pay. Two
+inverter PMOS fingers save about 0.22 ns, and DPDN devices of 0.71 um instead
+of 0.5 um save about 0.5 ns, because they discharge ``OUT`` through a stack of
+four. A narrower cross-coupled PMOS saves 11 ps, and a wider inverter NMOS
+costs time, because it loads ``OUT``. Every candidate keeps the AND's gate
+charge row (1.0 %), and the XOR's spread falls as the DPDN grows but stays
+over it.
+
+The channel pitch is worth as much as a size. With the channels at the
+minimum Metal1 pitch of 0.34 um (``results_pitch034.txt``) every rail
+carries twice the capacitance:
+
+TABLE034
+
+Sizes that the placement does not draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 1.45 ns target is out of reach. The row can hold no wider DPDN device
+(0.71 um ends 0.18 um above the CLK poly lane under the NMOS), no third
+footer finger and no wider inverter finger without a new placement, so the
+bench ran the schematics of larger sizes with the same wire
+(``-schematic``, ``results_schematic.txt``, a 29.76 um channel at the
+0.48 um pitch). Schematics carry no wire inside the gates, so they are faster
+than the drawn gates: the library's sizing takes SCHEM_CHOSEN ns as a
+schematic against DRAWN_CHOSEN ns drawn.
+
+==========================  =======================================  =======
+Candidate                   Widths (um)                              eval_ns
+==========================  =======================================  =======
+TABLESCHEM
+==========================  =======================================  =======
+
+Even DPDN devices of 1.5 um, a 5.64 um footer and 3.3 um inverter PMOS leave
+the schematics at SCHEM_BIG ns, so no sizing of this structure reaches
+1.45 ns drawn, and the three drawn candidates built for it (``invp110_dpdn071``,
+``invp220_dpdn071`` and ``invp220_dpdn071_xp030``) do not either. The
+library keeps the fastest of them that holds the gate charge rows,
+``invp220_dpdn071_xp030``.
+
+What the gates meet
+~~~~~~~~~~~~~~~~~~~
+
+============================================  ========  ===================
+Run                                           eval_ns   Report
+============================================  ========  ===================
+ss, CLK 4 ns high and 2 ns low                DRAWN_CHOSEN   ``results.txt``
+ss, CLK 2.6 ns high and 2.6 ns low            PERIOD_CHOSEN  ``results_period.txt``
+tt (``mos_tt``, 1.2 V, 25 C)                  TT_CHOSEN  ``results_tt.txt``
+============================================  ========  ===================
+
+The eight gates evaluate in DRAWN_CHOSEN ns at ss, so the macro, with its wires and
+its clock driver, will need about 2.1 ns. The architecture's evaluation row
+asks for half a clock period with 20 % margin, which these gates meet with a
+5.2 ns period (about 190 MHz) instead of 4 ns. The run with CLK 2.6 ns high
+and 2.6 ns low evaluates every input correctly and precharges every rail. The
+evaluation row of the macro stays open in ``signoff/pending`` with these
+figures.
+
+RUNNOTE
+
+First sizing on a schematic chain
+---------------------------------
+
+The first sizing was made at schematic level on a six-level chain that
+reproduces the longest path of the PRIDE Sbox-4, and the narrowest sizing that
+evaluated the chain within 1.47 ns at ss was kept. Its footer and inverter
+sizes carried over to the drawn gates.
 
 The figures below were made by ``make sizing`` (``tclsh
 benches/sizing/run.tcl``) on commit 727e48f, at ss and, for the chosen sizes,
@@ -15,7 +156,7 @@ the last commit that changed the bench, the circuit descriptions or the view
 generator.
 
 The chain
----------
+~~~~~~~~~
 
 The Sbox computes ``y3 = x1 xor T1``, ``y2 = x0 xor T2``,
 ``y1 = x3 xor T3`` and ``y0 = x2 xor T4`` with ``T1 = x3.x2``,
@@ -55,7 +196,7 @@ chain ``a`` every late input (and every port load) is on pin A, and in chain
 ``b`` it is on pin B. The reported ``eval_ns`` is the slower of the two.
 
 Measurements
-------------
+~~~~~~~~~~~~
 
 ``eval_ns`` is the time from the 50 % point of the CLK rise to the 50 % point
 of the rising ``y0`` rail. A run is accepted only if, on every level of both
@@ -65,7 +206,7 @@ precharge. ``q_and_fc`` and ``q_xor_fc`` are the supply charge of AND ``T3``
 and XOR ``y1`` of chain ``a`` over one evaluation and precharge cycle.
 
 Candidates
-----------
+~~~~~~~~~~
 
 Every candidate starts from 0.5 um for all devices, and the table lists only
 the widths that differ. Width is the total transistor width of one gate. All
@@ -104,7 +245,7 @@ neighbouring row, so an NMOS finger ends at y = 0.48 um and is at most
 would need a third finger and a wider cell.
 
 Chosen sizes
-------------
+~~~~~~~~~~~~
 
 The narrowest candidate within 1.47 ns has these widths:
 
@@ -147,7 +288,7 @@ the 1.47 ns limit applies to the chain with ideal inputs. It is over the
 reached by any rail that must stay low was 0.034 V at ss.
 
 Running the bench
------------------
+~~~~~~~~~~~~~~~~~
 
 Run the bench from the top of the repository:
 
@@ -168,61 +309,3 @@ The bench writes both gates into each run folder from their circuit
 descriptions in ``cells/``, the same source as ``spice/``, with every width
 replaced by the ``w_<role>`` parameter of its role. The tests of the bench
 are in ``tests/sizing.test``.
-
-Sizing on the extracted gates
------------------------------
-
-The chain above has ideal inputs and no wire, and it is too kind. The sizing
-that counts is measured by ``make sizing-extracted`` (``tclsh
-benches/sizing_extracted/run.tcl``). For each candidate it writes the circuit
-descriptions with the candidate's widths, draws both gates with the layout
-generator (``FISBOX_CELLS_DIR`` points it at the candidate's descriptions),
-extracts them with ``signoff extract`` into the candidate's folder under
-``build/sizing_extracted/`` and simulates at ss the eight extracted gates joined
-by equation (1), for all 16 inputs after a warm-up cycle. It also runs the
-gate charge bench on the candidate's extracted gates, so that speed is never
-bought with balance. The report goes to
-``benches/sizing_extracted/results.txt``, whose header names the last commit
-of its inputs.
-
-==========================  =================================================
-Condition                   Value
-==========================  =================================================
-Input pairs                 each from an extracted AND on the same clock, its
-                            B pair set, its A pair fed by ideal sources
-Wire                        12.65 fF on every rail between gates: 27.84 um of
-                            channel Metal1 (the slice width of the floorplan
-                            budget) at 0.454 fF/um, drawn and extracted by
-                            the bench beside its partner rail and a VSS wire
-Output load                 one gate input on each output rail
-CLK                         from ``sg13g2_buf_8`` driving the 12 extracted
-                            CLK pins, which gives a 0.077 ns slew (20 to
-                            80 %), 4 ns high
-``eval_ns``                 CLK rise to the last output rail, both at 50 %,
-                            worst of the 16 inputs
-==========================  =================================================
-
-The first candidates are those that the 24-site placement draws. The run with
-the inputs of commit 9d13836 took about 15 minutes with three workers, and the
-run with the inputs of commit ad6bcae gave the same figures in 7 minutes with
-eight.
-
-=========================  ===============================  =======  =======  ==========  ==========
-Candidate                  Widths changed (um)              Width    eval_ns  AND ned,    XOR ned,
-                                                            (um)              A late (%)  A late (%)
-=========================  ===============================  =======  =======  ==========  ==========
-``drawn``                  none                             10.50    3.199    0.73, 1.95  2.36, 2.33
-``invp110``                inverter PMOS 1.10               11.20    2.800    0.74, 1.93  2.29, 2.27
-``invp110_dpdn071``        inverter PMOS 1.10, DPDN 0.71    12.46    2.501    0.82, 2.28  2.06, 2.07
-``invp110_xp030``          inverter PMOS 1.10, cross PMOS   11.10    2.786    0.74, 1.94  2.29, 2.27
-                           0.30
-``invp110_xp030_invn094``  as above, inverter NMOS 0.94     12.28    2.961    0.83, 1.93  2.14, 2.12
-=========================  ===============================  =======  =======  ==========  ==========
-
-Width is the total transistor width of one gate, and every candidate is
-24 sites wide. None comes near the 1.45 ns that leaves the macro 150 ps for
-its wires and clock driver. The footer (1.88 um), the inverter PMOS (1.10 um)
-and the DPDN (0.71 um) are already at the largest widths that the 24-site
-placement draws, so the next candidates need a third footer finger, a raised
-NWell or a gate two rows high, and shorter or wider-spaced channel wire. The
-evaluation row stays open in ``signoff/pending``.

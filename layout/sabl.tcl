@@ -133,7 +133,9 @@ proc sabl::m2line {line x1 x2} {
 }
 
 # Device widths from the circuit description, refused where the placement
-# cannot draw them. Every device needs 0.3 um for its contact. NMOS gates must
+# cannot draw them. Every NMOS needs 0.3 um for its contact, and every PMOS
+# 0.32 um, because its contact row sits 0.09 um below the top of its active
+# and Cnt.c asks for 0.07 um of active below the contact. NMOS gates must
 # end 0.18 um above the CLK lane and every NMOS finger keeps 0.30 um from the
 # next row's ties (pSD.j), the precharge PMOS keeps 0.07 um from the A poly and
 # the cross-coupled PMOS from the EQ contact (Gat.d), and each inverter PMOS
@@ -141,8 +143,8 @@ proc sabl::m2line {line x1 x2} {
 # drawn as two equal fingers.
 proc sabl::widths_checked {cell path} {
     set drawable {
-        precharge/pmos {0.3 0.5} cross/pmos {0.3 0.42} cross/nmos {0.3 0.71}
-        equaliser/nmos {0.3 0.71} footer/nmos {0.6 1.88} inverter/pmos {0.3 2.20}
+        precharge/pmos {0.32 0.5} cross/pmos {0.32 0.42} cross/nmos {0.3 0.71}
+        equaliser/nmos {0.3 0.71} footer/nmos {0.6 1.88} inverter/pmos {0.32 2.20}
         inverter/nmos {0.3 0.94} dpdn/nmos {0.3 0.71}
     }
     set description [views::read_cell $path]
@@ -432,10 +434,11 @@ proc sabl::half {side w} {
     mirror $side poly 4.43 [expr {$yb1 - 0.07}] 4.76 [expr {$yb1 + 0.23}]
     mirror $side pcont 4.58 $yb1 y
 
-    # second inverter PMOS finger, its poly joined to the first on level B
+    # second inverter PMOS finger, its poly joined to the first above the
+    # PMOS, where it passes no Q wire, so that Q and Q_N couple to OUT alike
     if {$fingers == 2} {
-        mirror $side poly 4.63 [expr {$yb1 - 0.07}] 5.27 [expr {$yb1 + 0.23}]
-        mirror $side gate 5.205 [expr {$yb1 - 0.07}] [expr {$ptop + 0.18}]
+        mirror $side gate 5.205 [expr {$ptop - $wqp - 0.18}] [expr {$ptop + 0.18}]
+        mirror $side poly 4.63 [expr {$ptop + 0.07}] 5.27 [expr {$ptop + 0.20}]
     }
 
     # VSS to the rail, Q between the inverter drains, the precharge drain to OUT

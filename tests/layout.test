@@ -134,7 +134,16 @@ test layout-4.1 {an inverter PMOS of 2.20 um, two full fingers, is accepted} -bo
 test layout-4.2 {an inverter PMOS just past 2.20 um is refused} -body {
     verdict "sabl::widths_checked fisbox_and2_1 [sized_cells invp221 invp 2.21]"
 } -result "refused: fisbox_and2_1: MP_Q is 2.21 um in the description,\
-    the placement does not draw it (inverter pmos from 0.3 to 2.20 um)"
+    the placement does not draw it (inverter pmos from 0.32 to 2.20 um)"
+
+test layout-4.5 {a PMOS just under 0.32 um, which would leave its contact 0.06 um of active (Cnt.c), is refused} -body {
+    list [verdict "sabl::widths_checked fisbox_and2_1 [sized_cells pre031 pre 0.31]"] \
+        [verdict "sabl::widths_checked fisbox_and2_1 [sized_cells xp031 xp 0.31]"] \
+        [verdict "sabl::widths_checked fisbox_and2_1 [sized_cells pre032 pre 0.32]"]
+} -result [list \
+    "refused: fisbox_and2_1: MP_PRE1 is 0.31 um in the description, the placement does not draw it (precharge pmos from 0.32 to 0.5 um)" \
+    "refused: fisbox_and2_1: MP_X1 is 0.31 um in the description, the placement does not draw it (cross pmos from 0.32 to 0.42 um)" \
+    accepted]
 
 test layout-4.3 {one finger up to 1.10 um, two past it} -body {
     verdict {set counts [list [sabl::fingers 1.10] [sabl::fingers 1.11] [sabl::fingers 2.20]]

@@ -226,22 +226,22 @@ test tracks-no-pitch {make_tracks Metal2 without -x_pitch fails} -body {
 
 puts "committed AND gate"
 
-# The Metal2 of lef/fisbox_and2_1.lef spans x 3.230..8.290: pins B
-# (3.945..7.575) and B_N (3.435..8.085) and the OBS bars 3.230..3.430,
-# 6.050..6.250, 7.070..7.270, 8.090..8.290 all lie inside the OBS bar
-# 3.230..8.290 at y 0.700..0.900, which every track over that span crosses.
-# A track is blocked when 3.230 - 0.21 - 0.10 = 2.92 < x < 8.290 + 0.21 +
-# 0.10 = 8.60. Phase 0 puts 28 tracks at x = 0.42 n for n = 0..27 (11.34 <
-# 11.52 um), and n = 7 (2.94) to n = 20 (8.40) are blocked: 14 tracks. That
-# leaves 28 - 14 = 14 free, n = 0..6 (0..2.52) and n = 21..27 (8.82..11.34).
-test and2-phase0 {fisbox_and2_1 has the 14 free tracks at phase 0 worked out by hand} -body {
+# The Metal2 of lef/fisbox_and2_1.lef spans x 3.710..8.770: pins B
+# (4.425..8.055) and B_N (3.915..8.565) and the OBS bars 3.710..3.910,
+# 6.530..6.730, 7.550..7.750, 8.570..8.770 all lie inside the OBS bar
+# 3.710..8.770 at y 0.700..0.900, which every track over that span crosses.
+# A track is blocked when 3.710 - 0.21 - 0.10 = 3.40 < x < 8.770 + 0.21 +
+# 0.10 = 9.08. Phase 0 puts 30 tracks at x = 0.42 n for n = 0..29 (12.18 <
+# 12.48 um), and n = 9 (3.78) to n = 21 (8.82) are blocked: 13 tracks. That
+# leaves 30 - 13 = 17 free, n = 0..8 (0..3.36) and n = 22..29 (9.24..12.18).
+test and2-phase0 {fisbox_and2_1 has the 17 free tracks at phase 0 worked out by hand} -body {
     set rules [m2tracks::read_rules [kit_tech]]
     set grid [m2tracks::read_tracks [kit_tracks]]
     set record [dict get [m2tracks::read_lef lef/fisbox_and2_1.lef] fisbox_and2_1]
     set free [m2tracks::free_tracks $record $rules $grid 0]
     set counts [lindex [m2tracks::count $record $rules $grid] 0]
     list [llength $free] $free $counts
-} -result {14 {0 420 840 1260 1680 2100 2520 8820 9240 9660 10080 10500 10920 11340} {0 28 14}}
+} -result {17 {0 420 840 1260 1680 2100 2520 2940 3360 9240 9660 10080 10500 10920 11340 11760 12180} {0 30 17}}
 
 puts "command line"
 

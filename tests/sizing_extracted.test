@@ -145,11 +145,11 @@ test role-override {an override replaces only its own width} -body {
 
 test candidate-unknown {an unknown candidate is refused} -body {
     sizing_extracted::main nosuch
-} -returnCodes error -match glob -result {unknown candidate 'nosuch', expected one of drawn, *}
+} -returnCodes error -match glob -result {unknown candidate 'nosuch', expected one of first, *}
 
 test candidate-undrawn {a size the placement does not draw is only known to the schematic runs} -body {
     list [lindex [catch {sizing_extracted::main dpdn094} message] 0] $message
-} -match glob -result {1 {unknown candidate 'dpdn094', expected one of drawn, *}}
+} -match glob -result {1 {unknown candidate 'dpdn094', expected one of first, *}}
 
 puts "options"
 
@@ -160,12 +160,12 @@ foreach {name option value message} {
     high-text -high long {-high must be a positive number of ns, not 'long'}
 } {
     test option-$name "a bad $option value is refused" -body {
-        sizing_extracted::main [list $option $value drawn]
+        sizing_extracted::main [list $option $value first]
     } -returnCodes error -result $message
 }
 
 test option-corner {an unknown corner is refused} -body {
-    sizing_extracted::main {-corner nokit drawn}
+    sizing_extracted::main {-corner nokit first}
 } -returnCodes error -result {unknown corner 'nokit', expected one of ss, tt}
 
 test option-missing {an option without its value is refused} -body {
@@ -173,7 +173,7 @@ test option-missing {an option without its value is refused} -body {
 } -returnCodes error -result {-pitch needs a value}
 
 test pitch-past {a pitch just under the wire width and the 0.18 um space is refused} -body {
-    sizing_extracted::main {-pitch 0.339 drawn}
+    sizing_extracted::main {-pitch 0.339 first}
 } -returnCodes error -result {the wire pitch 0.339 um leaves less than the 0.18 um Metal1 space (M1.b) between 0.16 um wires}
 
 puts "report"
@@ -194,25 +194,46 @@ proc finished_run {folder name} {
 
 test report-reuse {a finished run is reported again with its wire and figures} -setup {
     set folder [file normalize [file join build tests sizing_extracted reuse]]
-    finished_run $folder drawn
+    finished_run $folder invp220_dpdn071_pre032
 } -body {
     set line [lindex [regexp -all -inline -line {^candidate = .*$} [exec [info nameofexecutable] \
-        benches/sizing_extracted/run.tcl -reuse -dir $folder drawn 2>/dev/null]] 0]
+        benches/sizing_extracted/run.tcl -reuse -dir $folder invp220_dpdn071_pre032 2>/dev/null]] 0]
     regexp -inline {sites = \d+ .* eval_ns = [0-9.]+} $line
-} -match glob -result {{sites = 24 width_um = * wire_um = 27.84 wire_ff = 12.65 eval_ns = 1.000}}
+} -match glob -result {{sites = 26 width_um = * wire_um = 29.76 wire_ff = 6.84 partner_ff = 3.17 eval_ns = 1.000}}
+
+test report-grounded {-grounded puts the whole wire to ground} -setup {
+    set folder [file normalize [file join build tests sizing_extracted grounded]]
+    finished_run $folder invp220_dpdn071_pre032
+} -body {
+    set output [exec [info nameofexecutable] benches/sizing_extracted/run.tcl -reuse -grounded -dir $folder \
+        invp220_dpdn071_pre032 2>/dev/null]
+    list [regexp -line {^\* each rail's whole wire goes to ground} $output] \
+        [regexp -inline {wire_ff = [0-9.]+ partner_ff = [0-9.]+} $output]
+} -result {1 {{wire_ff = 6.84 partner_ff = 0.00}}}
+
+test report-refused {a candidate whose low rail passes 10 % of VDD is listed as refused, and the bench fails} -setup {
+    set folder [file normalize [file join build tests sizing_extracted refused]]
+    finished_run $folder invp220_dpdn071_pre032
+    fileutil::writeFile [file join $folder invp220_dpdn071_pre032 sbox sbox.log] \
+        [log_text [dict replace [clean_values 0.01] y1_stray_3 0.1503]]\n
+} -body {
+    set code [catch {exec [info nameofexecutable] benches/sizing_extracted/run.tcl -reuse -dir $folder \
+        invp220_dpdn071_pre032 2>@1} output]
+    list $code [regexp -all -inline -line {^candidate = .*$|^sizing_extracted: .*$} $output]
+} -match glob -result {1 {{candidate = invp220_dpdn071_pre032 * refused = {invp220_dpdn071_pre032: input 2: the low rail of y1 reached 0.1503 V, not under 10 % of VDD}} {sizing_extracted: refused: invp220_dpdn071_pre032}}}
 
 test report-reuse-missing {a candidate without a finished run is refused} -body {
     set folder [file normalize [file join build tests sizing_extracted empty]]
     file delete -force $folder
     file mkdir $folder
-    sizing_extracted::main [list -reuse -dir $folder drawn]
-} -returnCodes error -match glob -result {drawn: no run to report in *empty/drawn}
+    sizing_extracted::main [list -reuse -dir $folder first]
+} -returnCodes error -match glob -result {first: no run to report in *empty/first}
 
 puts "cell widths"
 
 test sites-gate {a gate drawn at magscale 1 2 is read in sites} -body {
     sizing_extracted::sites layout/fisbox_and2_1.mag
-} -result 24
+} -result 26
 
 test sites-tap {the tap, without a magscale line, is read in 10 nm units} -body {
     sizing_extracted::sites layout/fisbox_tap_1.mag
@@ -243,6 +264,42 @@ test wire-garbled {a capacitor that cannot be read fails} -body {
 test wire-missing {a netlist without the rail fails} -body {
     sizing_extracted::rail_ff [file join $cases rail_wire.spice] R_X
 } -returnCodes error -match glob -result {*: no capacitor on R_X}
+
+test pair-sum {the capacitance between the two rails is summed in fF} -body {
+    format %.3f [sizing_extracted::pair_ff [file join $cases rail_wire.spice] R R_N]
+} -result 7.500
+
+test pair-order {both parts are summed whichever net each capacitor names first} -body {
+    list [format %.3f [sizing_extracted::pair_ff [file join $cases rail_wire_swapped.spice] R R_N]] \
+        [format %.3f [sizing_extracted::pair_ff [file join $cases rail_wire_swapped.spice] R_N R]]
+} -result {3.500 3.500}
+
+test pair-missing {two nets without a capacitor between them fail} -body {
+    sizing_extracted::pair_ff [file join $cases rail_wire.spice] R VSS2
+} -returnCodes error -match glob -result {*: no capacitor between R and VSS2}
+
+test pair-garbled {a coupling capacitor that cannot be read fails} -body {
+    sizing_extracted::pair_ff [file join $cases rail_wire_garbled.spice] R VSS
+} -returnCodes error -match glob -result {*rail_wire_garbled.spice:4: cannot read the capacitance in 'C1 R VSS 7.5x'}
+
+test deck-coupled {a coupled deck keeps each rail's total and puts the partner part between the rails} -body {
+    set netlists [dict create fisbox_and2_1 spice/fisbox_and2_1.spice fisbox_xor2_1 spice/fisbox_xor2_1.spice]
+    set text [sizing_extracted::deck $netlists 6.84 3.17]
+    list [regexp -all -line {^CW_\S+ \S+ 0 3\.6700f$} $text] [regexp -all -line {^CP_\S+ (\S+) \1_n 3\.1700f$} $text] \
+        [regexp -all -line {^CW_} [sizing_extracted::deck $netlists 6.84]] [regexp -all -line {^CP_} [sizing_extracted::deck $netlists 6.84]]
+} -result {24 12 24 0}
+
+puts "low rails"
+
+test low-rail-worst {the highest low rail is taken in either order} -body {
+    set first [dict replace [clean_values 0.01] y1_stray_3 0.05 t2_stray_9 0.04]
+    set second [dict replace [clean_values 0.01] y1_stray_3 0.04 t2_stray_9 0.05]
+    list [sizing_extracted::low_rail $first] [sizing_extracted::low_rail $second]
+} -result {{0.05 y1 2} {0.05 t2 8}}
+
+test low-rail-garbled {a low rail that is not a number fails} -body {
+    sizing_extracted::low_rail [dict replace [clean_values 0.01] t3_stray_4 high]
+} -returnCodes error -result {the low rail of t3 in cycle 4 is not a number: 'high'}
 
 test charge-read {the gate charge figures are read} -body {
     sizing_extracted::gate_charge_figures [fileutil::cat [file join $cases gate_charge.txt]] and

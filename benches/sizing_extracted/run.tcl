@@ -9,26 +9,31 @@ namespace eval sizing_extracted {
     variable build [file join $root build sizing_extracted]
     variable gates {fisbox_and2_1 fisbox_xor2_1}
 
-    # candidate sizings, each a dict of w_ROLE overrides of cells/sabl_common.tcl in um
+    # candidate sizings, each a dict of w_ROLE overrides of cells/sabl_common.tcl
+    # in um; every one sets each width that the library has changed since the
+    # first drawn gates, so that it keeps its sizes whatever the library draws.
+    # invp220_dpdn071_pre032_invn060 is the library's sizing, and first is
+    # that of the first drawn gates.
     variable candidates {
-        drawn                {}
-        invp110              {invp 1.10}
-        invp110_dpdn071      {invp 1.10 dpdn 0.71}
-        invp110_xp030        {invp 1.10 xp 0.30}
-        invp110_xp030_invn094 {invp 1.10 xp 0.30 invn 0.94}
-        invp220_dpdn071      {invp 2.20 dpdn 0.71}
-        invp220_dpdn071_xp030 {invp 2.20 dpdn 0.71 xp 0.30}
+        first                {invp 0.75 dpdn 0.50 xp 0.35 pre 0.50 invn 0.35}
+        invp110              {invp 1.10 dpdn 0.50 xp 0.35 pre 0.50 invn 0.35}
+        invp110_invn094      {invp 1.10 dpdn 0.50 xp 0.35 pre 0.50 invn 0.94}
+        invp110_dpdn071      {invp 1.10 dpdn 0.71 xp 0.35 pre 0.50 invn 0.35}
+        invp220_dpdn071      {invp 2.20 dpdn 0.71 xp 0.35 pre 0.50 invn 0.35}
+        invp220_dpdn071_pre032 {invp 2.20 dpdn 0.71 xp 0.35 pre 0.32 invn 0.35}
+        invp220_dpdn071_pre032_invn060 {invp 2.20 dpdn 0.71 xp 0.35 pre 0.32 invn 0.60}
+        invp220_dpdn071_pre032_invn094 {invp 2.20 dpdn 0.71 xp 0.35 pre 0.32 invn 0.94}
     }
 
     # sizes that the placement does not draw, simulated from their schematics
     # only (-schematic) to show how far sizing alone can go
     variable undrawn {
-        dpdn094              {invp 2.20 dpdn 0.94}
-        dpdn094_foot376      {invp 2.20 dpdn 0.94 foot 3.76}
-        dpdn100_foot376      {invp 2.20 dpdn 1.00 foot 3.76}
-        dpdn150_foot376      {invp 2.20 dpdn 1.50 foot 3.76}
-        dpdn150_foot564_invp330 {invp 3.30 dpdn 1.50 foot 5.64 invn 0.50}
-        foot376              {invp 2.20 dpdn 0.71 foot 3.76}
+        dpdn094              {invp 2.20 dpdn 0.94 xp 0.35 pre 0.50 invn 0.35}
+        dpdn094_foot376      {invp 2.20 dpdn 0.94 xp 0.35 pre 0.50 foot 3.76 invn 0.35}
+        dpdn100_foot376      {invp 2.20 dpdn 1.00 xp 0.35 pre 0.50 foot 3.76 invn 0.35}
+        dpdn150_foot376      {invp 2.20 dpdn 1.50 xp 0.35 pre 0.50 foot 3.76 invn 0.35}
+        dpdn150_foot564_invp330 {invp 3.30 dpdn 1.50 xp 0.35 pre 0.50 foot 5.64 invn 0.50}
+        foot376              {invp 2.20 dpdn 0.71 xp 0.35 pre 0.50 foot 3.76 invn 0.35}
     }
 
     # corners of the specification, the slow one unless -corner is given
@@ -61,10 +66,11 @@ namespace eval sizing_extracted {
     # driver, which the floorplan budget gives 8 sites until it is drawn);
     # the length of the 24-site gates stands for undrawn candidates.
     variable wire_width 0.16
-    variable wire_pitch 0.34
+    variable wire_pitch 0.48
     variable wire_length 27.84
     variable fixed_length ""
     variable reuse 0
+    variable coupled 1
     variable driver_sites 8
     variable wires {}
 
@@ -259,6 +265,37 @@ proc sizing_extracted::wire_ff {folder wire_length} {
     return [rail_ff [file join $folder rail_wire.spice] R]
 }
 
+# Sum of the capacitors between two nets of an extracted netlist, in fF
+proc sizing_extracted::pair_ff {path a b} {
+    if {![file isfile $path]} {
+        error "no netlist $path"
+    }
+    set scale {f 1.0 p 1e3 a 1e-3}
+    set sum 0.0
+    set found 0
+    set number 0
+    foreach line [split [fileutil::cat $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase C* [lindex $words 0]]} {
+            continue
+        }
+        lassign $words name x y value
+        if {[lsort [list $x $y]] ne [lsort [list $a $b]]} {
+            continue
+        }
+        if {![regexp {^([0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?)([fpa])$} $value -> amount unit]} {
+            error "$path:$number: cannot read the capacitance in '$line'"
+        }
+        set sum [expr {$sum + $amount * [dict get $scale $unit]}]
+        incr found
+    }
+    if {$found == 0} {
+        error "$path: no capacitor between $a and $b"
+    }
+    return $sum
+}
+
 # Sum of every capacitor on one net of an extracted netlist, in fF
 proc sizing_extracted::rail_ff {path net} {
     if {![file isfile $path]} {
@@ -352,7 +389,7 @@ proc sizing_extracted::measurement_names {} {
 }
 
 # Deck of the eight gates joined by equation (1) at the chosen corner
-proc sizing_extracted::deck {netlists wire_ff} {
+proc sizing_extracted::deck {netlists wire_ff {partner_ff 0}} {
     variable corner
     variable sbox
     variable outputs
@@ -408,10 +445,14 @@ proc sizing_extracted::deck {netlists wire_ff} {
             [dict create Q load_$out Q_N load_${out}_n A $out A_N ${out}_n B rz B_N 0 CLK rz VDD vload VSS 0]]
     }
 
-    # the budget wire on every rail between gates
+    # the budget wire on every rail between gates, the part that couples to
+    # its partner rail between the two rails unless -grounded
     foreach net [concat $ports [lmap {out cell a b} $sbox {set out}]] {
         foreach rail [list $net ${net}_n] {
-            lappend lines [format "CW_%s %s 0 %.4ff" $rail $rail $wire_ff]
+            lappend lines [format "CW_%s %s 0 %.4ff" $rail $rail [expr {$wire_ff - $partner_ff}]]
+        }
+        if {$partner_ff > 0} {
+            lappend lines [format "CP_%s %s %s_n %.4ff" $net $net $net $partner_ff]
         }
     }
 
@@ -509,6 +550,30 @@ proc sizing_extracted::worst {times} {
         }
     }
     return [list $worst $at]
+}
+
+# Highest level in V that a rail which must stay low reached in any measured
+# cycle, and the gate and input where it did
+proc sizing_extracted::low_rail {values} {
+    variable sbox
+    set count [llength [cycles]]
+    set level ""
+    for {set cycle 1} {$cycle < $count} {incr cycle} {
+        foreach {out cell a b} $sbox {
+            set value [dict get $values ${out}_stray_$cycle]
+            if {![is_number $value]} {
+                error "the low rail of $out in cycle $cycle is not a number: '$value'"
+            }
+            if {$level eq "" || $value > $level} {
+                set level $value
+                set where [list $out [lindex [cycles] $cycle]]
+            }
+        }
+    }
+    if {$level eq ""} {
+        error "no measured cycle"
+    }
+    return [list $level {*}$where]
 }
 
 # Mean CLK slew of the measured cycles in ns
@@ -610,9 +675,15 @@ proc sizing_extracted::prepare {name overrides {level extracted}} {
         set tap [sites [file join $root layout fisbox_tap_1.mag]]
         set length [expr {(2 * $gate + $tap + $driver_sites) * 0.48}]
     }
+    variable coupled
     set wire_ff [wire_ff [file join $folder wire] $length]
-    dict set wires $name [list $length $wire_ff]
-    progress [format "%s: budget wire %.2f fF a rail (%.2f um of Metal1)" $name $wire_ff $length]
+    set partner_ff 0
+    if {$coupled} {
+        set partner_ff [pair_ff [file join $folder wire rail_wire.spice] R R_N]
+    }
+    dict set wires $name [list $length $wire_ff $partner_ff]
+    progress [format "%s: budget wire %.2f fF a rail, %.2f fF of it to the partner rail (%.2f um of Metal1)" \
+        $name $wire_ff $partner_ff $length]
     if {$reuse} {
         return {}
     }
@@ -626,7 +697,7 @@ proc sizing_extracted::prepare {name overrides {level extracted}} {
     file mkdir $run
     set init [fileutil::cat [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
     fileutil::writeFile [file join $run .spiceinit] "[string trimright $init]\nset num_threads=1\n"
-    fileutil::writeFile [file join $run sbox.cir] [deck $netlists $wire_ff]\n
+    fileutil::writeFile [file join $run sbox.cir] [deck $netlists $wire_ff $partner_ff]\n
 
     # one job for the Sbox and one for the gate charge of each gate
     set jobs [list $name/sbox "cd '$run' && exec ngspice -b sbox.cir > sbox.log 2>&1"]
@@ -652,7 +723,8 @@ proc sizing_extracted::figures {name {level extracted}} {
     set values [measurements [fileutil::cat $log] [measurement_names] $name]
     set times [evaluations $values [dict get $corner vdd] $name]
     lassign [worst $times] eval_ns at
-    set figures [dict create eval_ns $eval_ns worst_input $at clk_slew_ns [clock_slew $values]]
+    set figures [dict create eval_ns $eval_ns worst_input $at clk_slew_ns [clock_slew $values] \
+        low_rail_v [lindex [low_rail $values] 0]]
     if {$level eq "extracted"} {
         dict set figures sites [sites [file join $folder layout fisbox_and2_1.mag]]
         if {[sites [file join $folder layout fisbox_xor2_1.mag]] != [dict get $figures sites]} {
@@ -679,6 +751,7 @@ proc sizing_extracted::option_value {option value unit} {
 
 proc sizing_extracted::main {argv} {
     variable wires
+    variable coupled
     variable fixed_length
     variable reuse
     variable corners
@@ -724,6 +797,9 @@ proc sizing_extracted::main {argv} {
             }
             -reuse {
                 set reuse 1
+            }
+            -grounded {
+                set coupled 0
             }
             -corner {
                 if {![llength $argv]} {
@@ -781,10 +857,17 @@ proc sizing_extracted::main {argv} {
         run_all $jobs
     }
 
-    # print the report
+    # print the report; a candidate whose run is refused is listed with its
+    # reason, and the bench then fails
     set table {}
+    set refused {}
     foreach name $chosen {
-        dict set table $name [figures $name $level]
+        if {[catch {figures $name $level} figures]} {
+            dict set refused $name $figures
+            progress "$name: refused, $figures"
+            continue
+        }
+        dict set table $name $figures
         progress [format "%s: eval_ns = %.3f" $name [dict get $table $name eval_ns]]
     }
     puts "* sizing on $level gates: $command ([source_revision])"
@@ -805,21 +888,36 @@ proc sizing_extracted::main {argv} {
     } else {
         puts [format "* every channel is %.2f um long, the slice of the 24-site gates" $wire_length]
     }
+    if {$coupled} {
+        puts "* each rail couples partner_ff of its wire to its partner rail and the rest to ground"
+    } else {
+        puts "* each rail's whole wire goes to ground (-grounded)"
+    }
     puts "* eval_ns from CLK rise to the last output rail at 50 %, worst of the 16 inputs"
+    puts "* low_rail_v is the highest level of a rail that must stay low, over every gate and input"
     puts "* gate charge at $corner_name from benches/gate_charge.tcl on the candidate's $level gates"
     puts ""
     dict for {name figures} $table {
         set sites [expr {$level eq "extracted" ? [dict get $figures sites] : "undrawn"}]
-        lassign [dict get $wires $name] length wire_ff
-        set line [format "candidate = %-22s overrides = %-28s sites = %s width_um = %.2f wire_um = %.2f wire_ff = %.2f eval_ns = %.3f worst_input = %d clk_slew_ns = %.3f" \
-            $name "{[dict get $known $name]}" $sites [dict get $figures width_um] $length $wire_ff \
-            [dict get $figures eval_ns] [dict get $figures worst_input] [dict get $figures clk_slew_ns]]
+        lassign [dict get $wires $name] length wire_ff partner_ff
+        set line [format "candidate = %-22s overrides = %-28s sites = %s width_um = %.2f wire_um = %.2f wire_ff = %.2f partner_ff = %.2f eval_ns = %.3f worst_input = %d low_rail_v = %.4f clk_slew_ns = %.3f" \
+            $name "{[dict get $known $name]}" $sites [dict get $figures width_um] $length $wire_ff $partner_ff \
+            [dict get $figures eval_ns] [dict get $figures worst_input] [dict get $figures low_rail_v] \
+            [dict get $figures clk_slew_ns]]
         foreach cell {fisbox_and2_1 fisbox_xor2_1} short {and xor} {
             append line [format " %s_ned_pct = %.2f %s_ned_a_late_pct = %.2f %s_mean_fc = %.2f" \
                 $short [dict get $figures $cell ned_pct] $short [dict get $figures $cell ned_a_late_pct] \
                 $short [dict get $figures $cell mean_fc]]
         }
         puts $line
+    }
+    dict for {name reason} $refused {
+        lassign [dict get $wires $name] length wire_ff partner_ff
+        puts [format "candidate = %-22s overrides = %-28s wire_um = %.2f wire_ff = %.2f partner_ff = %.2f refused = {%s}" \
+            $name "{[dict get $known $name]}" $length $wire_ff $partner_ff $reason]
+    }
+    if {[dict size $refused]} {
+        error "refused: [join [dict keys $refused] {, }]"
     }
 }
 
@@ -828,7 +926,7 @@ source [file join $sizing_extracted::root benches gate_charge.tcl]
 
 # Options of a run start from these values in every call of main
 set sizing_extracted::defaults [dict create \
-    fixed_length "" reuse 0 wire_pitch $sizing_extracted::wire_pitch \
+    fixed_length "" reuse 0 coupled 1 wire_pitch $sizing_extracted::wire_pitch \
     high $sizing_extracted::high low $sizing_extracted::low corner_name ss \
     corner [dict get $sizing_extracted::corners ss] build $sizing_extracted::build]
 
