@@ -504,4 +504,6 @@ after the review: joining the second inverter finger to the first on level B put
 ``OUT`` poly under ``Q``'s wire and raised the gates' worst coupling
 difference (``Q`` and ``Q_N`` to ``OUT``) from 0.191 to 0.208 fF, over the
 0.2 fF that ``tests/leaf.test`` holds each gate to. The fingers are now
-joined above the PMOS, which gives 0.199 fF.
+joined above the PMOS, which gives 0.1995 fF. Of row 13's leftovers, the LEF
+pins no longer hold poly shapes (the view generator moves them to OBS), while
+the Metal2 inside the gates is unchanged.

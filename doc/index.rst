@@ -129,21 +129,25 @@ the difference of the two rails' total capacitance and the largest difference
 of their capacitance to any one other net. ``make rails`` runs it on both
 gates and keeps the output in ``benches/rails_cells.txt``, whose header names
 the last commit of its inputs. The figures below are from that run, with the
-inputs of commit f04bf61.
+inputs of commit 52337f2.
 
 =================  ==============  ===================  ===============
 Gate               Worst total     Worst coupling       To net
                    delta (fF)      delta (fF)
 =================  ==============  ===================  ===============
-``fisbox_and2_1``  0.099 (B/B_N)   0.191 (Q/Q_N)        ``OUT``
-``fisbox_xor2_1``  0.138 (B/B_N)   0.191 (Q/Q_N)        ``OUT``
+``fisbox_and2_1``  0.0916 (B/B_N)  0.1995 (Q/Q_N)       ``OUT``
+``fisbox_xor2_1``  0.1310 (B/B_N)  0.1995 (Q/Q_N)       ``OUT``
 =================  ==============  ===================  ===============
 
 The worst coupling is each output rail to the input of its own inverter:
 ``Q`` lies beside ``OUT`` and ``Q_N`` beside ``OUT_N``, so their coupling to
-``OUT`` differs although the halves are mirror images.
+``OUT`` differs although the halves are mirror images. It is 0.0005 fF under
+the 0.2 fF of the macro's rows, and the second inverter PMOS finger is joined
+to the first above the PMOS for that reason: joined on level B in a trial layout
+that was not kept, its poly ran under ``Q``'s wire and ``tests/leaf.test``
+read 0.208 fF.
 
-The same command on the internal pairs, with the layout of commit f04bf61
+The same command on the internal pairs, with the layout of commit 52337f2
 (``tclsh benches/rails.tcl build/extracted/fisbox_and2_1.spice xa/xb n1/n2
 out/out_n`` after ``signoff extract``, and the same for the XOR), gives:
 
@@ -151,8 +155,8 @@ out/out_n`` after ``signoff extract``, and the same for the XOR), gives:
 Gate               ``xa``, ``xb``   ``N1``, ``N2``   ``OUT``, ``OUT_N``
                    (fF)             (fF)             (fF)
 =================  ===============  ===============  ===============
-``fisbox_and2_1``  0.745, 0.734     0.617, 1.243     2.149, 2.256
-``fisbox_xor2_1``  0.746, 0.721     1.183, 1.612     2.171, 2.330
+``fisbox_and2_1``  0.747, 0.736     0.617, 1.252     2.230, 2.336
+``fisbox_xor2_1``  0.748, 0.723     1.189, 1.617     2.252, 2.411
 =================  ===============  ===============  ===============
 
 ``N1`` and ``N2`` differ by design: ``N1`` of the AND drains one DPDN
@@ -180,6 +184,11 @@ GDS             ``build/``    ``layout/views.tcl``, never committed
 
 ``make`` places the layouts, builds every view into ``build/``, refreshes the
 committed ``spice/``, ``verilog/`` and ``lef/`` and runs the sizing bench.
+
+Magic writes every shape of a pin's net into the pin, poly included.
+``layout/views.tcl`` moves the poly of each pin into the macro's OBS
+(``layout/lefpoly.tcl``), so a router reaches every pin on metal, as on the
+kit's cells. ``tests/lefpoly.test`` checks the committed LEF views for it.
 ``make test`` builds into ``build/`` only, runs the unit tests and then
 ``signoff run signoff/fisbox.toml``, whose ``rebuilt`` check compares the
 committed views with the ones just built.
