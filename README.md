@@ -1,6 +1,6 @@
 # fisbox
 
-fisbox is a dual-rail cell library in sense-amplifier based logic (SABL) for IHP SG13G2, and a hand-tiled PRIDE Sbox-4 macro built from it. Each gate is designed to draw the same supply charge in every evaluation, whatever its data, so that the S-box resists power analysis. After extraction the AND meets its charge row (at most 1 % spread) and the XOR does not yet; `doc/charge.rst` gives the figures and their runs. The user guide is in `doc/` (start with `doc/index.rst`).
+fisbox is a dual-rail cell library in sense-amplifier based logic (SABL) for IHP SG13G2, and a hand-tiled PRIDE Sbox-4 macro built from it. Each gate is designed to draw the same supply charge in every evaluation, whatever its data, so that the S-box resists power analysis. After extraction the AND meets its charge row (at most 1 % spread) and the XOR does not yet, and the gates are too slow for the macro's 1.6 ns evaluation row; the user guide's pages Charge balance of the gates and Gate sizing give the figures and their runs. The user guide is in `doc/` (start with `doc/index.rst`).
 
 ## Set-up
 
