@@ -104,7 +104,7 @@ The gates were then resized for speed and drawn 26 sites wide (see
 :doc:`sizing`): DPDN devices of 0.71 um, two inverter PMOS fingers of 1.10 um
 in each half, a 0.60 um inverter NMOS and a 0.32 um precharge PMOS. The table
 gives the library's gates as ``signoff run signoff/fisbox.toml`` measured
-them on the layout of commit LAYOUT_COMMIT.
+them on the layout of commit 52337f2.
 
 =========  ======  ========  ======  ======  =========  ======  ======
 Gate       Corner  Together  B late  A late  Late fall  Memory  Mean

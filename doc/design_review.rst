@@ -449,12 +449,12 @@ that the table quotes from them are marked as the reviewer's.
      - The sizing bench put each channel wire to ground, but 3.17 of its
        6.84 fF couples a rail to its partner. When the partner rises, the
        losing rail is held only by its inverter NMOS, and with the 0.35 um
-       NMOS it reaches 0.150 V at ss, over the bench's 10 % of VDD.
+       NMOS it reaches 0.1505 V at ss, over the bench's 10 % of VDD.
      - medium
      - The bench now couples each rail to its partner by default
        (``-grounded`` keeps the old model), and refuses the library's
        earlier 0.35 um inverter NMOS. The inverter NMOS is now 0.60 um, which
-       holds the losing rail to LOWRAIL V at ss.
+       holds the losing rail to 0.091 V at ss.
      - ``make sizing-extracted`` (``results.txt``) and ``make
        sizing-glitch`` (``results_glitch.txt``, the refused run);
        ``tests/sizing_extracted.test``.

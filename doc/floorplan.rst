@@ -86,7 +86,7 @@ The channel tracks sit at the platform's Metal1 pitch of 0.48 um, not at the
 0.34 um that the Metal1 rules allow. The wider space halves the capacitance of
 every rail (6.40 against 12.65 fF for 27.84 um of rail between its partner and
 a VSS wire, extracted by the sizing bench), and that is worth 0.23 ns of
-evaluation at ss on the extracted gates (see :doc:`sizing`). A pair therefore
+evaluation at ss on the extracted 26-site gates (see :doc:`sizing`). A pair therefore
 takes 1.44 um of channel, and each channel keeps 0.32 um, the same space as
 between its tracks, from the 0.44 um rails of the slices on both sides.
 

@@ -10,18 +10,18 @@ draws these sizes:
 ===================  ======================  =======================
 Role                 Devices                 W (um)
 ===================  ======================  =======================
-Precharge            MP_PRE1, MP_PRE2        0.5
-Cross-coupled pmos   MP_X1, MP_X2            0.30
+Precharge            MP_PRE1, MP_PRE2        0.32
+Cross-coupled pmos   MP_X1, MP_X2            0.35
 Cross-coupled nmos   MN_X1, MN_X2            0.71
 Equaliser            MN_EQ                   0.3
 Footer               MN_FOOT                 1.88 (2 x 0.94)
 Inverter pmos        MP_Q, MP_QN             2.20 (2 x 1.10 each)
-Inverter nmos        MN_Q, MN_QN             0.35
+Inverter nmos        MN_Q, MN_QN             0.60
 Pull-down network    MN_A to MN_BN2 (six)    0.71
 ===================  ======================  =======================
 
 Each gate is 26 sites (12.48 um) wide, with a total transistor width of
-14.56 um. The inverter PMOS takes two fingers in each half of the gate, the
+14.80 um. The inverter PMOS takes two fingers in each half of the gate, the
 second one outside the ``Q`` column with its own VDD contact, and that finger
 is what makes the gate two sites wider than the 24-site placement.
 
@@ -49,50 +49,99 @@ Wire                        on every rail between gates, a channel rail as
                             and 8 sites of clock driver), drawn and extracted
                             by the bench between its partner rail and a VSS
                             wire at the channel pitch of the floorplan budget
-                            (``-pitch``, 0.48 um)
+                            (``-pitch``, 0.48 um). Of its 6.84 fF (29.76 um),
+                            3.17 fF couples it to its partner rail and the
+                            rest goes to ground; ``-grounded`` puts it all to
+                            ground.
 Output load                 one gate input on each output rail
 CLK                         from ``sg13g2_buf_8`` driving the 12 extracted
-                            CLK pins, which gives a 0.076 ns slew (20 to
-                            80 %) at ss, 4 ns high and 2 ns low
+                            CLK pins (0.074 ns slew, 20 to 80 %, at ss), 4 ns
+                            high and 2 ns low; the clock driver of the
+                            floorplan is not drawn yet
 ``eval_ns``                 CLK rise to the last output rail, both at 50 %,
                             worst of the 16 inputs
+``low_rail_v``              the highest level that a rail which must stay low
+                            reaches, over every gate and input
 ==========================  =================================================
 
-A run is refused if any gate's right rail has not risen when CLK falls, or a
-rail that must stay low passes 10 % of VDD. The reports are kept in
-``benches/sizing_extracted/``, each with a header that names its command and
-the last commit of its inputs.
+A candidate is refused if any gate's right rail has not risen when CLK falls,
+or a rail that must stay low passes 10 % of VDD, and the bench then fails.
+The reports are kept in ``benches/sizing_extracted/``, each with a header that
+names its command and the last commit of its inputs.
 
 Candidates
 ~~~~~~~~~~
 
-The candidates below were drawn, extracted and simulated at ss with the
-channels at the 0.48 um pitch (``results.txt``). Width is the total transistor
-width of one gate, the wire is that of one rail, the charge is the gate charge
-bench's mean charge a cycle, and the spreads are its ``ned_pct`` (the worse of
-the pairs arriving together and B late) and its spread with A late.
+Every drawn candidate was first run with the whole wire to ground
+(``-grounded``, ``results_grounded.txt``), at ss with the channels at the
+0.48 um pitch. Width is the total transistor width of one gate, the charge is
+the AND's mean charge a cycle from the gate charge bench (the XOR draws
+0.3 fF more), and the spreads are its ``ned_pct`` (the worse of the pairs
+arriving together and B late) and its spread with A late. Widths are
+named by their role in the circuit descriptions (``invp`` the inverter PMOS,
+``invn`` the inverter NMOS, ``pre`` the precharge PMOS, ``dpdn`` each
+pull-down device), and those not named are the first drawn gates' (0.75,
+0.35, 0.5 and 0.5 um).
 
-==========================  ====================  =====  ======  =====  =======  ======  ============  ============
-Candidate                   Widths (um)           Sites  Width   Wire   eval_ns  Charge  AND spread,   XOR spread,
-                                                         (um)    (fF)            (fC)    A late (%)    A late (%)
-==========================  ====================  =====  ======  =====  =======  ======  ============  ============
-TABLE048
-==========================  ====================  =====  ======  =====  =======  ======  ============  ============
+==================================  =========================================  =====  =====  =======  ========  ======  ===========  ===========
+Candidate                           Widths changed (um)                        Sites  Width  eval_ns  Low rail  Charge  AND spread,  XOR spread,
+                                                                                      (um)            (V)       (fC)    A late (%)   A late (%)
+==================================  =========================================  =====  =====  =======  ========  ======  ===========  ===========
+``first``                           none                                       24     10.50  2.685    0.0231    26.26   0.73, 1.95   2.36, 2.33
+``invp110``                         invp 1.10                                  24     11.20  2.416    0.0281    26.91   0.74, 1.93   2.29, 2.27
+``invp110_invn094``                 invp 1.10, invn 0.94                       24     12.38  2.590    0.0100    28.72   0.83, 1.92   2.14, 2.12
+``invp110_dpdn071``                 invp 1.10, dpdn 0.71                       24     12.46  2.143    0.0304    29.02   0.82, 2.28   2.06, 2.07
+``invp220_dpdn071``                 invp 2.20, dpdn 0.71                       26     14.66  1.917    0.0364    31.15   0.86, 2.18   1.90, 1.93
+``invp220_dpdn071_pre032``          invp 2.20, dpdn 0.71, pre 0.32             26     14.30  1.910    0.0369    30.61   0.85, 2.21   1.92, 1.96
+``invp220_dpdn071_pre032_invn060``  invp 2.20, dpdn 0.71, pre 0.32, invn 0.60  26     14.80  1.960    0.0235    31.42   0.90, 2.23   1.87, 1.92
+``invp220_dpdn071_pre032_invn094``  invp 2.20, dpdn 0.71, pre 0.32, invn 0.94  26     15.48  2.032    0.0144    32.59   0.96, 2.25   1.80, 1.86
+==================================  =========================================  =====  =====  =======  ========  ======  ===========  ===========
 
-The charge is the AND's; the XOR draws 0.3 fC more in every candidate. The
-inverter PMOS and the pull-down network are the two devices that pay. Two
-inverter PMOS fingers save about 0.22 ns, and DPDN devices of 0.71 um instead
-of 0.5 um save about 0.5 ns, because they discharge ``OUT`` through a stack of
-four. A narrower cross-coupled PMOS saves 11 ps, and a wider inverter NMOS
-costs time, because it loads ``OUT``. Every candidate keeps the AND's gate
-charge row (1.0 %), and the XOR's spread falls as the DPDN grows but stays
-over it.
+The pull-down network and the inverter PMOS are the devices that pay. An
+inverter PMOS of 1.10 um instead of 0.75 um saves 0.27 ns, a second finger
+of it another 0.23 ns, and DPDN devices of 0.71 um instead of 0.5 um save
+0.27 ns, because they discharge ``OUT`` through a stack of four. A 0.32 um
+precharge PMOS loads ``OUT`` less and saves 7 ps and 0.5 fC a cycle. A wider
+inverter NMOS costs time, because it loads ``OUT`` too (0.17 ns for
+0.94 um). Every candidate keeps the AND's gate charge row (1.0 %); the XOR's
+spread falls as the DPDN grows but stays over it.
+
+A channel rail couples almost half of its wire to its partner. When one rail
+of a pair rises, the other is pushed up and only its inverter NMOS holds it
+down. With the coupling in the deck, the fastest candidate with the 0.35 um
+inverter NMOS is refused (``make sizing-glitch``,
+``results_glitch.txt``): at input 0 the low rail of ``t1`` reaches 0.1505 V,
+over 10 % of VDD. The library therefore takes a wider
+inverter NMOS (``results.txt``, coupled):
+
+==================================  =========================================  =======  ========  ========  ============  ===========
+Candidate                           Widths changed (um)                        eval_ns  Low rail  eval_ns   Low rail (V)  AND spread,
+                                                                                        (V)       grounded  grounded      A late (%)
+==================================  =========================================  =======  ========  ========  ============  ===========
+``invp220_dpdn071_pre032_invn060``  invp 2.20, dpdn 0.71, pre 0.32, invn 0.60  1.950    0.0907    1.960     0.0235        0.90, 2.23
+``invp220_dpdn071_pre032_invn094``  invp 2.20, dpdn 0.71, pre 0.32, invn 0.94  2.026    0.0532    2.032     0.0144        0.96, 2.25
+==================================  =========================================  =======  ========  ========  ============  ===========
+
+The 0.60 um NMOS is the narrowest of the two that holds every losing rail
+under 10 % of VDD (0.108 V). Against the 0.35 um NMOS, both with the wire
+to ground, it costs 50 ps (1.960 against 1.910 ns) and 0.8 fC a cycle.
 
 The channel pitch is worth as much as a size. With the channels at the
-minimum Metal1 pitch of 0.34 um (``results_pitch034.txt``) every rail
-carries twice the capacitance:
+minimum Metal1 pitch of 0.34 um (``results_pitch034.txt``, ``-grounded``)
+every rail carries about twice the capacitance:
 
-TABLE034
+==========================  =====  =========  ==========  =========  ==========
+Candidate                   Sites  Wire at    eval_ns at  Wire at    eval_ns at
+                                   0.34 (fF)  0.34        0.48 (fF)  0.48
+==========================  =====  =========  ==========  =========  ==========
+``first``                   24     12.65      3.199       6.40       2.685
+``invp110_dpdn071``         24     12.65      2.501       6.40       2.143
+``invp220_dpdn071_pre032``  26     13.52      2.139       6.84       1.910
+==========================  =====  =========  ==========  =========  ==========
+
+The wider pitch saves 0.23 ns on the chosen gates and 0.51 ns on the first
+ones, and it costs channel area, which the floorplan budget gives
+(:doc:`floorplan`).
 
 Sizes that the placement does not draw
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -100,45 +149,64 @@ Sizes that the placement does not draw
 The 1.45 ns target is out of reach. The row can hold no wider DPDN device
 (0.71 um ends 0.18 um above the CLK poly lane under the NMOS), no third
 footer finger and no wider inverter finger without a new placement, so the
-bench ran the schematics of larger sizes with the same wire
-(``-schematic``, ``results_schematic.txt``, a 29.76 um channel at the
-0.48 um pitch). Schematics carry no wire inside the gates, so they are faster
-than the drawn gates: the library's sizing takes SCHEM_CHOSEN ns as a
-schematic against DRAWN_CHOSEN ns drawn.
+bench ran the schematics of larger sizes with the same wire, all of it to
+ground (``-grounded -schematic``, ``results_schematic.txt``, a 29.76 um
+channel at the 0.48 um pitch). Schematics carry no wire inside the gates, so
+they are faster than the drawn gates: ``invp220_dpdn071_pre032`` takes
+1.826 ns as a schematic against 1.910 ns drawn, and the spread column is
+the schematics' own, not a figure of the gate charge rows.
 
-==========================  =======================================  =======
-Candidate                   Widths (um)                              eval_ns
-==========================  =======================================  =======
-TABLESCHEM
-==========================  =======================================  =======
+===========================  ==========================================  =======  ==============
+Candidate                    Widths changed (um)                         eval_ns  AND spread (%)
+===========================  ==========================================  =======  ==============
+``invp110_dpdn071``          invp 1.10, dpdn 0.71                        1.948    1.05
+``invp220_dpdn071_pre032``   invp 2.20, dpdn 0.71, pre 0.32              1.826    1.00
+``dpdn094``                  invp 2.20, dpdn 0.94                        1.699    1.08
+``dpdn094_foot376``          invp 2.20, dpdn 0.94, foot 3.76             1.624    0.93
+``dpdn100_foot376``          invp 2.20, dpdn 1.00, foot 3.76             1.602    0.94
+``dpdn150_foot376``          invp 2.20, dpdn 1.50, foot 3.76             1.513    0.98
+``dpdn150_foot564_invp330``  invp 3.30, dpdn 1.50, foot 5.64, invn 0.50  1.484    0.90
+``foot376``                  invp 2.20, dpdn 0.71, foot 3.76             1.750    0.91
+===========================  ==========================================  =======  ==============
 
 Even DPDN devices of 1.5 um, a 5.64 um footer and 3.3 um inverter PMOS leave
-the schematics at SCHEM_BIG ns, so no sizing of this structure reaches
-1.45 ns drawn, and the three drawn candidates built for it (``invp110_dpdn071``,
-``invp220_dpdn071`` and ``invp220_dpdn071_xp030``) do not either. The
-library keeps the fastest of them that holds the gate charge rows,
-``invp220_dpdn071_xp030``.
+the schematics at 1.484 ns, which the drawn gates' own wire would push past
+1.45 ns, so no sizing of this structure reaches the target. The nearest step
+is DPDN devices of 0.94 um, the most one NMOS finger holds, which takes
+0.13 ns off the schematic and needs a placement that moves the CLK lane out
+from under the pull-down network. The three drawn candidates built for speed
+(``invp110_dpdn071``, ``invp220_dpdn071`` and ``invp220_dpdn071_pre032``)
+do not either. The library keeps the fastest of them that holds the gate
+charge rows, with the inverter NMOS that the coupled rails ask for.
 
 What the gates meet
 ~~~~~~~~~~~~~~~~~~~
 
-============================================  ========  ===================
-Run                                           eval_ns   Report
-============================================  ========  ===================
-ss, CLK 4 ns high and 2 ns low                DRAWN_CHOSEN   ``results.txt``
-ss, CLK 2.6 ns high and 2.6 ns low            PERIOD_CHOSEN  ``results_period.txt``
-tt (``mos_tt``, 1.2 V, 25 C)                  TT_CHOSEN  ``results_tt.txt``
-============================================  ========  ===================
+The library's sizing (``invp220_dpdn071_pre032_invn060``), coupled rails:
 
-The eight gates evaluate in DRAWN_CHOSEN ns at ss, so the macro, with its wires and
-its clock driver, will need about 2.1 ns. The architecture's evaluation row
-asks for half a clock period with 20 % margin, which these gates meet with a
-5.2 ns period (about 190 MHz) instead of 4 ns. The run with CLK 2.6 ns high
-and 2.6 ns low evaluates every input correctly and precharges every rail. The
+============================================  =======  ==========  ========================
+Run                                           eval_ns  low_rail_v  Report
+============================================  =======  ==========  ========================
+ss, CLK 4 ns high and 2 ns low                1.950    0.091       ``results.txt``
+ss, CLK 2.6 ns high and 2.6 ns low            1.949    0.091       ``results_period.txt``
+tt (``mos_tt``, 1.2 V, 25 C)                  1.177    0.099       ``results_tt.txt``
+============================================  =======  ==========  ========================
+
+The eight gates evaluate in 1.95 ns at ss. The architecture's evaluation row
+asks for half a clock period with 20 % margin, which the gates alone meet
+with a 5.2 ns period (2.6 ns high, and 1.95 x 1.25 = 2.44 ns), and the run at
+that period evaluates every input correctly and precharges every rail. The
+macro adds its wires and its clock driver, for which the 1.45 ns target left
+150 ps, so it will need about 5.3 ns (190 MHz) instead of 4 ns. The
 evaluation row of the macro stays open in ``signoff/pending`` with these
 figures.
 
-RUNNOTE
+All the reports above were made by ``make sizing-extracted`` with the inputs
+of commit 52337f2, on eight cores, in 42 minutes. ``make sizing-glitch``
+took 4 minutes more. ``tests/sizing_extracted.test`` holds the bench's tests:
+equation (1), the measurements, the 10 % low-rail rule just under and just
+past it, the worst input and the highest low rail in either order, the
+options, the cell widths, the wire sums and a refused candidate.
 
 First sizing on a schematic chain
 ---------------------------------
@@ -264,12 +332,11 @@ Pull-down network    MN_A to MN_BN2 (six)    0.5
 
 The total width is 10.28 um per gate. All times are in ns.
 
-The gates are no longer drawn exactly at these sizes. The cross-coupled NMOS
-were widened to 0.71 um and the equaliser narrowed to 0.3 um afterwards,
-because the late-arrival study found that this lowers the AND's charge spread
-and costs no delay (see :doc:`late_arrival` and :doc:`charge`). The chain
-above has not been run again with them, and the sizing on the extracted gates
-is still to come.
+The cross-coupled NMOS were later widened to 0.71 um and the equaliser
+narrowed to 0.3 um, because the late-arrival study found that this lowers the
+AND's charge spread and costs no delay (see :doc:`late_arrival` and
+:doc:`charge`), and the sizing on the extracted gates above replaced the
+rest.
 
 =======================================  =========  =========  =======
 Run                                      Chain a    Chain b    eval_ns
