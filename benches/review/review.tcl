@@ -14,6 +14,7 @@ namespace eval review {
 
 source [file join $review::root benches gate_charge.tcl]
 source [file join $review::root gen views.tcl]
+source [file join $review::root benches capacitors.tcl]
 
 proc review::progress {text} {
     puts stderr $text

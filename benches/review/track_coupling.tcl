@@ -63,27 +63,7 @@ proc track_coupling::extract {folder} {
 
 # Coupling capacitance in fF between W1 and W2 of an extracted netlist
 proc track_coupling::coupling {path} {
-    if {![file isfile $path]} {
-        error "no netlist $path"
-    }
-    set scale {f 1.0 p 1e3 a 1e-3}
-    set found {}
-    set number 0
-    foreach line [split [fileutil::cat $path] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase C* [lindex $words 0]]} {
-            continue
-        }
-        lassign $words name a b value
-        if {[lsort [list $a $b]] ne {W1 W2}} {
-            continue
-        }
-        if {![regexp {^([0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?)([fpa])$} $value -> amount unit]} {
-            error "$path:$number: cannot read the capacitance in '$line'"
-        }
-        lappend found [expr {$amount * [dict get $scale $unit]}]
-    }
+    set found [capacitors::between [capacitors::parse $path] W1 W2]
     if {[llength $found] != 1} {
         error "$path: expected one coupling capacitor between W1 and W2, found [llength $found]"
     }

@@ -267,59 +267,23 @@ proc sizing_extracted::wire_ff {folder wire_length} {
 
 # Sum of the capacitors between two nets of an extracted netlist, in fF
 proc sizing_extracted::pair_ff {path a b} {
-    if {![file isfile $path]} {
-        error "no netlist $path"
-    }
-    set scale {f 1.0 p 1e3 a 1e-3}
-    set sum 0.0
-    set found 0
-    set number 0
-    foreach line [split [fileutil::cat $path] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase C* [lindex $words 0]]} {
-            continue
-        }
-        lassign $words name x y value
-        if {[lsort [list $x $y]] ne [lsort [list $a $b]]} {
-            continue
-        }
-        if {![regexp {^([0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?)([fpa])$} $value -> amount unit]} {
-            error "$path:$number: cannot read the capacitance in '$line'"
-        }
-        set sum [expr {$sum + $amount * [dict get $scale $unit]}]
-        incr found
-    }
-    if {$found == 0} {
+    set values [capacitors::between [capacitors::parse $path] $a $b]
+    if {![llength $values]} {
         error "$path: no capacitor between $a and $b"
     }
-    return $sum
+    return [tcl::mathop::+ {*}$values]
 }
 
 # Sum of every capacitor on one net of an extracted netlist, in fF
 proc sizing_extracted::rail_ff {path net} {
-    if {![file isfile $path]} {
-        error "no netlist $path"
-    }
-    set scale {f 1.0 p 1e3 a 1e-3}
     set sum 0.0
     set found 0
-    set number 0
-    foreach line [split [fileutil::cat $path] \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase C* [lindex $words 0]]} {
-            continue
+    foreach capacitor [capacitors::parse $path] {
+        lassign $capacitor a b value
+        if {$net in [list $a $b]} {
+            set sum [expr {$sum + $value}]
+            incr found
         }
-        lassign $words name a b value
-        if {$net ni [list $a $b]} {
-            continue
-        }
-        if {![regexp {^([0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?)([fpa])$} $value -> amount unit]} {
-            error "$path:$number: cannot read the capacitance in '$line'"
-        }
-        set sum [expr {$sum + $amount * [dict get $scale $unit]}]
-        incr found
     }
     if {$found == 0} {
         error "$path: no capacitor on $net"
@@ -853,8 +817,19 @@ proc sizing_extracted::main {argv} {
     foreach name $chosen {
         lappend jobs {*}[prepare $name [dict get $known $name] $level]
     }
+
+    # start the long Sbox decks before the gate charge runs
     if {!$reuse} {
-        run_all $jobs
+        set decks {}
+        set others {}
+        foreach {name script} $jobs {
+            if {[string match */sbox $name]} {
+                lappend decks $name $script
+            } else {
+                lappend others $name $script
+            }
+        }
+        run_all [concat $decks $others]
     }
 
     # print the report; a candidate whose run is refused is listed with its
@@ -923,6 +898,7 @@ proc sizing_extracted::main {argv} {
 
 source [file join $sizing_extracted::root gen views.tcl]
 source [file join $sizing_extracted::root benches gate_charge.tcl]
+source [file join $sizing_extracted::root benches capacitors.tcl]
 
 # Options of a run start from these values in every call of main
 set sizing_extracted::defaults [dict create \
