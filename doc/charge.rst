@@ -68,12 +68,15 @@ Figure                  Meaning
 
 ``tests/gate_charge.test`` checks the counting twice at ss. A hand estimate
 from the extracted capacitances and the device capacitances per um of width
-reads about 9 % under the bench, because the sense amplifier draws
-short-circuit current that no capacitance sum holds. A second simulation, in
-which extracted AND gates drive the inputs, a kit buffer drives CLK and only
+reads under the bench, because the sense amplifier and the inverters draw
+short-circuit current that no capacitance sum holds: 8.8 % under it on the
+24-site gates and 10.3 % under it on the resized gates of commit 52337f2,
+whose 2.20 um inverter PMOS draws more of it. That is past the test's 10 %,
+so the comparison is now a listed miss. A second simulation, in which
+extracted AND gates drive the inputs, a kit buffer drives CLK and only
 supplies are integrated, agrees with the bench's late-fall arrival within
-about 3 %. A dropped A pair (under 5 % of a cycle) is within both comparisons'
-10 % and is a listed miss of the test.
+6 % (+5.8 % on commit 52337f2). A dropped A pair (under 5 % of a cycle) is
+within both comparisons' 10 % and is a listed miss of the test.
 
 Figures
 -------
