@@ -6,6 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # The sign-off configuration holds the one list of cells
 CELLS := $(shell tclsh gen/cells.tcl $(CONFIG))
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
+SABL := $(shell tclsh gen/cells.tcl -sabl $(CONFIG))
 ifeq ($(strip $(CELLS)),)
 $(error no cell list: tclsh gen/cells.tcl $(CONFIG) failed)
 endif
@@ -58,19 +59,18 @@ sizing: check-kit
 	mv build/sizing.txt benches/sizing/results.txt
 
 # Rail balance of the extracted gates, kept as a short report
-RAILS_INPUTS := benches/rails.tcl layout/*.mag spice/*.spice
+RAILS_INPUTS := benches/rails.tcl $(addprefix layout/,$(addsuffix .mag,$(SABL))) $(addprefix spice/,$(addsuffix .spice,$(SABL)))
 
 rails: check-kit
 	mkdir -p build
-	signoff extract $(CONFIG) $(GATES)
+	signoff extract $(CONFIG) $(SABL)
 	{ echo "# tclsh benches/rails.tcl build/extracted/CELL.spice Q/Q_N A/A_N B/B_N, inputs at $(call revision,$(RAILS_INPUTS))"; \
-	  for cell in $(GATES); do \
+	  for cell in $(SABL); do \
 		echo "# $$cell"; \
 		tclsh benches/rails.tcl build/extracted/$$cell.spice Q/Q_N A/A_N B/B_N || exit 1; \
 	  done; } > build/rails.txt
 	mv build/rails.txt benches/rails_cells.txt
 
-# Sizing candidates drawn, extracted and joined by equation (1), at ss
 # Sizing on extracted gates, each channel rail coupled to its partner: the
 # library's sizing and a wider inverter NMOS, the library's sizing at tt and
 # with a 5.2 ns clock; every drawn candidate with the whole wire to ground, at
@@ -103,7 +103,7 @@ sizing-glitch: check-kit
 
 # Review benches on the extracted gates, figures of the design review
 review: check-kit
-	signoff extract $(CONFIG) $(GATES)
+	signoff extract $(CONFIG) $(SABL)
 	tclsh benches/review/late_input.tcl
 	tclsh benches/review/startup.tcl
 	tclsh benches/review/clk_lane.tcl

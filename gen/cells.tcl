@@ -63,11 +63,24 @@ proc cells::gates {config} {
     return $gates
 }
 
+# Gates built in SABL, whose circuit description has a pull-down network
+proc cells::sabl {config} {
+    variable root
+    set found {}
+    foreach name [gates $config] {
+        set description [views::read_cell [file join $root cells $name.tcl]]
+        if {"dpdn" in [lmap device [dict get $description devices] {dict get $device role}]} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
 # print the list unless sourced by a test
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: cells.tcl ?-gates? CONFIG"
-    if {[llength $argv] == 2 && [lindex $argv 0] eq "-gates"} {
-        set command cells::gates
+    set usage "usage: cells.tcl ?-gates|-sabl? CONFIG"
+    if {[llength $argv] == 2 && [lindex $argv 0] in {-gates -sabl}} {
+        set command cells::[string range [lindex $argv 0] 1 end]
         set config [lindex $argv 1]
     } elseif {[llength $argv] == 1} {
         set command cells::list_of

@@ -15,9 +15,10 @@ set scratch [file join build tests generator]
 
 # Take the cells from the sign-off configuration, the library's one list
 source [file join $root gen cells.tcl]
-set gates [cells::gates signoff/fisbox.toml]
+set gates [cells::sabl signoff/fisbox.toml]
+set logic [cells::gates signoff/fisbox.toml]
 set fillers [lmap cell [cells::list_of signoff/fisbox.toml] {
-    if {$cell in $gates} continue
+    if {$cell in $logic} continue
     set cell
 }]
 
@@ -307,7 +308,33 @@ foreach filler $fillers {
     } -result {devices 0 dpdn 0 nmos 0 pmos 0}
 }
 
+test generator-4.[incr number] "fisbox_clkbuf_4 schematic has two inverters, 2 nmos and 2 pmos" -body {
+    generate $folder fisbox_clkbuf_4
+    spice_devices $folder/spice/fisbox_clkbuf_4.spice
+} -result {devices 4 sg13_lv_nmos 2 sg13_lv_pmos 2 other 0}
+
 puts "functional models"
+
+# Check the clock driver's model against its function
+test generator-5.0 {the clock driver's model follows A} -body {
+    set out [workspace generator-5.clkbuf]
+    generate $out fisbox_clkbuf_4
+    spit $out/bench.v [join {
+        "`timescale 1ns/10ps"
+        "module bench;"
+        "  reg A;"
+        "  wire X;"
+        "  fisbox_clkbuf_4 dut (.X(X), .A(A));"
+        "  initial begin"
+        "    A = 0; #1 $display(\"A=%b X=%b\", A, X);"
+        "    A = 1; #1 $display(\"A=%b X=%b\", A, X);"
+        "    A = 0; #1 $display(\"A=%b X=%b\", A, X);"
+        "  end"
+        "endmodule"
+    } \n]\n
+    exec iverilog -o $out/bench.vvp $out/bench.v $out/verilog/fisbox_clkbuf_4.v
+    regexp -all -inline -line {^A=. X=.$} [exec vvp $out/bench.vvp]
+} -result {{A=0 X=0} {A=1 X=1} {A=0 X=0}}
 
 # Fail, never skip, when the simulator is missing
 test generator-5.1 {iverilog and vvp are on PATH} -body {

@@ -136,7 +136,7 @@ test leaf-limits-9 {a line that is no key and value is an error, naming it} -bod
 
 # Extract every gate of the library once with the sign-off tool
 source [file join $root gen cells.tcl]
-set gates [cells::gates signoff/fisbox.toml]
+set gates [cells::sabl signoff/fisbox.toml]
 puts "extracting $gates"
 exec signoff extract signoff/fisbox.toml {*}$gates 2>@1
 
