@@ -20,9 +20,9 @@ define revision
 $$(git log -1 --format=%h -- $(1))$$(git diff --quiet HEAD -- $(1) || echo ' with uncommitted changes')
 endef
 
-.PHONY: all layouts build views sizing sizing-extracted sizing-glitch rails review tracks test unit signoff check-kit clean
+.PHONY: all layouts build views sizing sizing-extracted sizing-glitch rails clkbuf review tracks test unit signoff check-kit clean
 
-all: layouts views sizing rails
+all: layouts views sizing rails clkbuf
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
@@ -100,6 +100,17 @@ sizing-glitch: check-kit
 	grep -q "refused = " build/sizing_glitch.txt
 	mv build/sizing_glitch.txt benches/sizing_extracted/results_glitch.txt
 
+
+# Clock driver on 16 extracted CLK pins at tt and ss
+clkbuf: check-kit
+	signoff extract $(CONFIG) fisbox_clkbuf_4 fisbox_and2_1
+	{ echo "# tclsh benches/clkbuf.tcl -corner CORNER, inputs at $(call revision,benches/clkbuf.tcl cells layout/fisbox_clkbuf_4.mag layout/fisbox_and2_1.mag)"; \
+	  for corner in tt ss; do tclsh benches/clkbuf.tcl -corner $$corner || exit 1; done; } > build/clkbuf.txt
+	mv build/clkbuf.txt benches/clkbuf_results.txt
+
+# Free vertical Metal2 tracks over every cell, from the committed LEF views
+tracks:
+	tclsh layout/m2tracks.tcl $(addprefix lef/,$(addsuffix .lef,$(CELLS)))
 
 # Review benches on the extracted gates, figures of the design review
 review: check-kit

@@ -10,13 +10,14 @@ ground VSS
 
 function X {A}
 
-# sizes in um, P to N 2.76 for equal rise and fall with 16 CLK pins at ss
-# and tt; the second stage is drawn as four fingers of a quarter
+# sizes in um, chosen for rise and fall within 10 % of each other on 16
+# extracted CLK pins at tt and ss (benches/clkbuf.tcl); the second stage is
+# drawn as four fingers of a quarter
 set l      0.13
 set w_p1   1.24
 set w_n1   0.45
 set w_p2   4.96
-set w_n2   1.80
+set w_n2   2.20
 
 device MP1 inverter pmos $w_p1 $l {Y1 A  VDD VDD}
 device MN1 inverter nmos $w_n1 $l {Y1 A  VSS VSS}

@@ -8,10 +8,10 @@ rect -2000 -2000 2001 2001
 rect -48 350 1008 834
 << nmos >>
 rect 212 194 238 284
-rect 416 194 442 284
-rect 518 194 544 284
-rect 620 194 646 284
-rect 722 194 748 284
+rect 416 174 442 284
+rect 518 174 544 284
+rect 620 174 646 284
+rect 722 174 748 284
 << pmos >>
 rect 212 412 238 660
 rect 416 412 442 660
@@ -30,23 +30,23 @@ rect 238 194 306 238
 rect 348 270 416 284
 rect 348 238 362 270
 rect 394 238 416 270
-rect 348 194 416 238
+rect 348 174 416 238
 rect 442 270 518 284
 rect 442 238 464 270
 rect 496 238 518 270
-rect 442 194 518 238
+rect 442 174 518 238
 rect 544 270 620 284
 rect 544 238 566 270
 rect 598 238 620 270
-rect 544 194 620 238
+rect 544 174 620 238
 rect 646 270 722 284
 rect 646 238 668 270
 rect 700 238 722 270
-rect 646 194 722 238
+rect 646 174 722 238
 rect 748 270 816 284
 rect 748 238 770 270
 rect 802 238 816 270
-rect 748 194 816 238
+rect 748 174 816 238
 << pdiff >>
 rect 144 642 212 660
 rect 144 610 158 642
@@ -173,11 +173,11 @@ rect 416 284 442 310
 rect 518 284 544 310
 rect 620 284 646 310
 rect 722 284 748 310
-rect 212 158 238 194
-rect 416 158 442 194
-rect 518 158 544 194
-rect 620 158 646 194
-rect 722 158 748 194
+rect 212 138 238 194
+rect 416 138 442 174
+rect 518 138 544 174
+rect 620 138 646 174
+rect 722 138 748 174
 << polycont >>
 rect 158 324 190 356
 rect 362 324 394 356

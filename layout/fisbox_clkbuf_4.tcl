@@ -9,16 +9,20 @@ namespace eval clkbuf {
     variable first 0.87
     variable roles {rail y1 rail x rail x rail}
 
-    # NMOS and PMOS actives, their contact rows and the gap level of the
-    # poly bar, the contacts and the pin bars between them
-    variable nmos {0.97 1.42}
-    variable pmos {2.06 3.30}
+    # tops of the NMOS and PMOS actives, their contact rows and the gap level
+    # of the poly bar, the contacts and the pin bars between them
+    variable ntop 1.42
+    variable ptop 3.30
     variable ncont {{1.19 1.35}}
     variable pcont {{2.20 2.36} {2.625 2.785} {3.05 3.21}}
     variable gap {1.62 1.78}
 
-    # finger widths that the placement draws
-    variable drawn {MP1 1.24 MN1 0.45 MP2 4.96 MN2 1.80}
+    # fingers of each device and the finger widths that the placement draws:
+    # an NMOS keeps its contact row 0.07 um inside its active (Cnt.c) and
+    # 0.30 um from the next row's ties (pSD.j), a PMOS keeps 0.31 um inside
+    # the NWell (NW.c) and its lowest contact row inside its active
+    variable fingers {MP1 1 MN1 1 MP2 4 MN2 4}
+    variable ranges {nmos {0.30 0.94} pmos {1.17 1.24}}
 }
 
 proc clkbuf::column {index} {
@@ -27,44 +31,50 @@ proc clkbuf::column {index} {
     return [expr {$first + $index * $pitch}]
 }
 
-# Refuse a description whose widths this placement does not draw
+# Finger width of every device, refused where this placement cannot draw it
 proc clkbuf::widths_checked {path} {
-    variable drawn
+    variable fingers
+    variable ranges
     set description [views::read_cell $path]
+    set widths {}
     foreach device [dict get $description devices] {
         set name [dict get $device name]
-        if {![dict exists $drawn $name]} {
+        if {![dict exists $fingers $name]} {
             error "fisbox_clkbuf_4: $name is not a device of this placement"
         }
-        if {abs([dict get $device w] - [dict get $drawn $name]) > 1e-9} {
+        set count [dict get $fingers $name]
+        set finger [expr {[dict get $device w] / $count}]
+        lassign [dict get $ranges [dict get $device type]] low high
+        if {$finger < $low - 1e-9 || $finger > $high + 1e-9} {
             error "fisbox_clkbuf_4: $name is [dict get $device w] um in the description,\
-                the placement draws [dict get $drawn $name] um"
+                $count fingers of $low to $high um are drawn"
         }
+        dict set widths $name $finger
     }
+    return $widths
 }
 
 proc clkbuf::draw {} {
     variable roles
-    variable nmos
-    variable pmos
+    variable ntop
+    variable ptop
     variable ncont
     variable pcont
     variable gap
-    clkbuf::widths_checked [fisbox::description fisbox_clkbuf_4]
+    set widths [clkbuf::widths_checked [fisbox::description fisbox_clkbuf_4]]
 
     fisbox::begin fisbox_clkbuf_4 4.80
     fisbox::frame
-    lassign $nmos nbottom ntop
-    lassign $pmos pbottom ptop
     lassign $gap gbottom gtop
 
     # actives: the first stage on columns 0 and 1, the second on 2 to 6
-    foreach {from to} {0 1 2 6} {
+    foreach {from to stage} {0 1 1 2 6 2} {
         set x1 [expr {[column $from] - 0.15}]
         set x2 [expr {[column $to] + 0.15}]
-        fisbox::rect ndiff $x1 $nbottom $x2 $ntop
-        fisbox::rect pdiff $x1 $pbottom $x2 $ptop
+        fisbox::rect ndiff $x1 [expr {$ntop - [dict get $widths MN$stage]}] $x2 $ntop
+        fisbox::rect pdiff $x1 [expr {$ptop - [dict get $widths MP$stage]}] $x2 $ptop
     }
+    set nbottom [expr {$ntop - max([dict get $widths MN1], [dict get $widths MN2])}]
 
     # diffusion contacts of every column
     for {set index 0} {$index < [llength $roles]} {incr index} {
