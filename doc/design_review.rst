@@ -442,7 +442,7 @@ that the table quotes from them are marked as the reviewer's.
      - high
      - The floorplan budget keeps the track space (0.32 um) from the slice
        rails on both sides of every channel, which the macro's area of about
-       1594 um2 includes.
+       1632 um2 includes.
      - The floorplan page; ``spec:rail_balance`` on the macro, open until
        it is drawn.
    * - 19
@@ -478,8 +478,9 @@ that the table quotes from them are marked as the reviewer's.
      - The plan's area of about 1500 um2 left out the channels' edge spaces,
        and its 6.4 fF rail was for the 27.84 um slice of the 24-site gates.
      - low
-     - The budget is 1594 um2, and the bench sizes each channel from the
-       candidate's slice (6.84 fF for 29.76 um).
+     - The budget is 1632 um2 with the drawn 10-site driver, and the bench
+       sizes each channel from the candidate's slice (6.84 fF for 29.76 um,
+       with the 8-site driver of the first budget).
      - The floorplan page; the bench's ``wire_um`` and ``wire_ff``.
    * - 23
      - The bench clocks the gates from ``sg13g2_buf_8``, 13 sites wide,
@@ -487,8 +488,11 @@ that the table quotes from them are marked as the reviewer's.
        deck with an 8-site ``sg13g2_buf_4`` and 12 fF of CLK wire gave a
        0.118 ns CLK slew at ss against 0.076 ns.
      - low
-     - Not fixed here. The clock driver ``fisbox_clkbuf_4`` is still to be
-       drawn and sized for this load, and the bench then takes it.
+     - Not fixed yet. The clock driver ``fisbox_clkbuf_4`` is now drawn,
+       10 sites wide, with a 0.205 ns rise and a 0.209 ns fall on 16 CLK
+       pins at ss (see the clock driver page), but the sizing bench still
+       clocks the gates from ``sg13g2_buf_8``, and the evaluation time is
+       to be measured again with the drawn driver.
      - ``review:clock_driver_slew`` in ``signoff/pending``.
 
 Checked by the reviewer's decks and not a fault: the AND's gate charge row at

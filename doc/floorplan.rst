@@ -20,20 +20,22 @@ Cell                 Width (um)   Sites  Source
 ``fisbox_xor2_1``    12.48        26     drawn, same placement
 ``fisbox_tap_1``     0.96         2      drawn
 ``fisbox_fill_1``    0.48         1      drawn
-``fisbox_clkbuf_4``  3.84 (est.)  8      not drawn; two inverters sized
-                                         for the CLK load of eight gates
+``fisbox_clkbuf_4``  4.80         10     drawn; two inverters sized for the
+                                         CLK pins of 16 gates
 ===================  ===========  =====  ==============================
 
 The gates are 26 sites wide since the sizing on the extracted gates gave each
 half a second inverter PMOS finger (see :doc:`sizing`). A slice is ``AND, tap,
-XOR``, 25.92 um wide. The slice that holds the clock driver is 29.76 um wide,
+XOR``, 25.92 um wide. The slice that holds the clock driver is 30.72 um wide,
 and the other three are filled to the same width with ``fisbox_fill_1`` so
-that the slices are pitch-matched.
+that the slices are pitch-matched. The sizing runs took the driver as the
+8 sites of the first budget, so their channels (29.76 um) are 3 % shorter
+than these.
 
 The tap sits between the AND and the XOR of every slice. The farthest active
 of a gate, the outer inverter PMOS finger, is 0.63 um from its outer edge, so
-it lies 11.9 um from the tap. The clock driver at the end of its slice lies at
-most about 16.3 um from the tap. Both are within the 20 um of the SG13G2
+it lies 11.9 um from the tap. The clock driver's farthest active at the end of its
+slice lies 16.6 um from the tap. Both are within the 20 um of the SG13G2
 layout rules, rules LU.a and LU.b.
 
 Form of the floorplan
@@ -110,16 +112,17 @@ Area
 =========================  ============================  ===========
 Part                       Size                          Area (um2)
 =========================  ============================  ===========
-Four slices                29.76 x 3.78 each             450
-Three channels             29.76 x 24.96                 743
+Four slices                30.72 x 3.78 each             465
+Three channels             30.72 x 24.96                 767
 Input and output columns   2 x 5.0 x 40.08               401
-Macro                      39.76 x 40.08                 about 1594
+Macro                      40.72 x 40.08                 about 1632
 =========================  ============================  ===========
 
-The budget is about 1594 um2, 29 % over the area goal of 1240 um2 that the
-first budget set, with the 24-site gates and channels at the 0.34 um pitch.
-The wider gates add 63 um2 to the slices and the channels, and the wider
-channel pitch adds 219 um2 to the channels and 74 um2 to the columns. Both buy evaluation time,
+The budget is about 1632 um2, 32 % over the area goal of 1240 um2 that the
+first budget set, with the 24-site gates, an 8-site driver and channels at
+the 0.34 um pitch. The wider gates and driver add 95 um2 to the slices and
+the channels, and the wider channel pitch adds 226 um2 to the channels and
+74 um2 to the columns. Both buy evaluation time,
 which the macro needs more than area (see :doc:`sizing`). The area goal stays
 as it is, and the macro's measured area is judged against it once the macro is
 drawn; until then it is the open item ``fisbox:goals:fisbox_sbox4.area_um2`` of

@@ -7,12 +7,13 @@ built from it. In the schematic an SABL gate draws nearly the same supply
 charge in every evaluation, whatever its data, because exactly one rail of
 every pair rises and every internal node of its pull-down network is
 discharged in every cycle. After extraction the AND meets its 1 % charge row
-at tt and ss and the XOR does not yet (2.4 % at ss), see :doc:`charge`.
+at tt and ss and the XOR does not yet (1.9 % at ss), see :doc:`charge`.
 
 .. toctree::
    :maxdepth: 1
 
    sizing
+   clkbuf
    charge
    late_arrival
    floorplan
@@ -41,20 +42,21 @@ false and A has arrived".
 Cells
 -----
 
-=================  =============================  ===================================  =====  =====
-Cell               Q while CLK is high            Q_N while CLK is high                Width  Tr.
-=================  =============================  ===================================  =====  =====
-``fisbox_and2_1``  ``A.B``                        ``A_N.(B + B_N) + B_N.(A + A_N)``    12.48  18
-``fisbox_xor2_1``  ``A.B_N + A_N.B``              ``A.B + A_N.B_N``                    12.48  18
-``fisbox_tap_1``   NWell tie to VDD               substrate tie to VSS                 0.96   0
-``fisbox_fill_1``  rails and NWell only           no device                            0.48   0
-=================  =============================  ===================================  =====  =====
+===================  ========================  =================================  =====  ===
+Cell                 Q while CLK is high       Q_N while CLK is high              Width  Tr.
+===================  ========================  =================================  =====  ===
+``fisbox_and2_1``    ``A.B``                   ``A_N.(B + B_N) + B_N.(A + A_N)``  12.48  18
+``fisbox_xor2_1``    ``A.B_N + A_N.B``         ``A.B + A_N.B_N``                  12.48  18
+``fisbox_clkbuf_4``  ``X = A`` (clock driver)  no ``Q_N``                         4.80   4
+``fisbox_tap_1``     NWell tie to VDD          substrate tie to VSS               0.96   0
+``fisbox_fill_1``    rails and NWell only      no device                          0.48   0
+===================  ========================  =================================  =====  ===
 
 Widths are in um; every cell is 3.78 um high on the kit's CoreSite. The gates
 are tapless: place ``fisbox_tap_1`` so that no active area is more than 20 um
 from it (SG13G2 layout rules, rules LU.a and LU.b). The clock driver
-``fisbox_clkbuf_4``, the macro ``fisbox_sbox4`` and the release 2 cells are
-not built yet.
+``fisbox_clkbuf_4`` has a page of its own (:doc:`clkbuf`). The macro
+``fisbox_sbox4`` and the release 2 cells are not built yet.
 
 Pins use the kit's names. The Liberty and Verilog functions are written in the
 physical pins and include the clock, for example ``Q = CLK & A & B``.
