@@ -76,7 +76,7 @@ Every drawn candidate was first run with the whole wire to ground
 (``-grounded``, ``results_grounded.txt``), at ss with the channels at the
 0.48 um pitch. Width is the total transistor width of one gate, the charge is
 the AND's mean charge a cycle from the gate charge bench (the XOR draws
-0.3 fF more), and the spreads are its ``ned_pct`` (the worse of the pairs
+0.3 fC more), and the spreads are its ``ned_pct`` (the worse of the pairs
 arriving together and B late) and its spread with A late. Widths are
 named by their role in the circuit descriptions (``invp`` the inverter PMOS,
 ``invn`` the inverter NMOS, ``pre`` the precharge PMOS, ``dpdn`` each
@@ -171,13 +171,13 @@ Candidate                    Widths changed (um)                         eval_ns
 
 Even DPDN devices of 1.5 um, a 5.64 um footer and 3.3 um inverter PMOS leave
 the schematics at 1.484 ns, which the drawn gates' own wire would push past
-1.45 ns, so no sizing of this structure reaches the target. The nearest step
-is DPDN devices of 0.94 um, the most one NMOS finger holds, which takes
-0.13 ns off the schematic and needs a placement that moves the CLK lane out
-from under the pull-down network. The three drawn candidates built for speed
-(``invp110_dpdn071``, ``invp220_dpdn071`` and ``invp220_dpdn071_pre032``)
-do not either. The library keeps the fastest of them that holds the gate
-charge rows, with the inverter NMOS that the coupled rails ask for.
+1.45 ns, so no sizing of this structure reaches the target, and the three drawn
+candidates built for speed (``invp110_dpdn071``, ``invp220_dpdn071`` and
+``invp220_dpdn071_pre032``) do not either. The library keeps the fastest of
+them that holds the gate charge rows, with the inverter NMOS that the coupled
+rails ask for. The nearest step beyond it is DPDN devices of 0.94 um, the
+most one NMOS finger holds, which takes 0.13 ns off the schematic and needs a
+placement that moves the CLK lane out from under the pull-down network.
 
 What the gates meet
 ~~~~~~~~~~~~~~~~~~~
