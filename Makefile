@@ -5,13 +5,12 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 
 # The sign-off configuration holds the one list of cells
 CELLS := $(shell tclsh gen/cells.tcl $(CONFIG))
-GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
 SABL := $(shell tclsh gen/cells.tcl -sabl $(CONFIG))
 ifeq ($(strip $(CELLS)),)
 $(error no cell list: tclsh gen/cells.tcl $(CONFIG) failed)
 endif
-ifeq ($(strip $(GATES)),)
-$(error no gate list: tclsh gen/cells.tcl -gates $(CONFIG) failed)
+ifeq ($(strip $(SABL)),)
+$(error no SABL gate list: tclsh gen/cells.tcl -sabl $(CONFIG) failed)
 endif
 
 # Name the last commit that changed a report's inputs, so that a report made
@@ -99,7 +98,6 @@ sizing-glitch: check-kit
 	-$(SIZING) -dir build/sizing_extracted_glitch invp220_dpdn071_pre032 > build/sizing_glitch.txt 2> build/sizing_glitch.err
 	grep -q "refused = " build/sizing_glitch.txt
 	mv build/sizing_glitch.txt benches/sizing_extracted/results_glitch.txt
-
 
 # Clock driver on 16 extracted CLK pins at tt and ss
 clkbuf: check-kit
