@@ -19,7 +19,13 @@ define revision
 $$(git log -1 --format=%h -- $(1))$$(git diff --quiet HEAD -- $(1) || echo ' with uncommitted changes')
 endef
 
-.PHONY: all layouts build views sizing sizing-extracted sizing-glitch rails clkbuf review tracks test unit signoff check-kit clean
+# Liberty at each corner and the typical one that the Verilog delays come from
+CORNERS := tt ss
+TYPICAL := lib/fisbox_tt_1p20V_25C.lib
+GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
+CHAR_INPUTS := char benches/gate_charge.tcl gen/views.tcl cells $(addprefix layout/,$(addsuffix .mag,$(CELLS)))
+
+.PHONY: all layouts build char views sizing sizing-extracted sizing-glitch rails clkbuf review tracks test unit signoff check-kit clean
 
 all: layouts views sizing rails clkbuf
 
@@ -36,15 +42,33 @@ layouts: check-kit
 		grep "layout: " build/place.txt; \
 	done
 
-# Generate the schematic, Verilog, GDS and LEF of every cell into build/
+# Generate the schematic, Verilog, GDS and LEF of every cell into build/,
+# the Verilog delays from the committed typical Liberty, then characterise
 build: check-kit
-	tclsh gen/views.tcl -out build $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
+	tclsh gen/views.tcl -out build -liberty $(TYPICAL) $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
 	CELLS="$(CELLS)" $(MAGIC) layout/views.tcl </dev/null
 	tclsh gen/library.tcl -out build $(CELLS)
+	$(MAKE) char
+
+# Liberty of every cell at tt and ss into build/lib, from the netlists of
+# signoff extract, with each corner's report in build/char_CORNER.txt
+char: check-kit
+	signoff extract $(CONFIG) $(GATES)
+	mkdir -p build/lib
+	for corner in $(CORNERS); do \
+		{ echo "# tclsh char/char.tcl -corner $$corner -libdir build/lib CELLS, inputs at $(call revision,$(CHAR_INPUTS))"; \
+		  tclsh char/char.tcl -corner $$corner -libdir build/lib $(CELLS); } > build/char_$$corner.txt || exit 1; \
+	done
 
 # Refresh the committed views from build/
+# The Liberty and the reports come first, then the Verilog again from the
+# new typical Liberty
 views: build
-	mkdir -p spice verilog lef
+	mkdir -p spice verilog lef lib
+	cp build/lib/*.lib lib/
+	for corner in $(CORNERS); do cp build/char_$$corner.txt char/results_$$corner.txt || exit 1; done
+	tclsh gen/views.tcl -out build -liberty $(TYPICAL) $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
+	tclsh gen/library.tcl -out build $(CELLS)
 	for cell in $(CELLS) fisbox; do \
 		cp build/spice/$$cell.spice spice/ && \
 		cp build/verilog/$$cell.v verilog/ && \

@@ -10,7 +10,12 @@ namespace eval views {
     variable minimum_l 0.13
     variable generator gen/views.tcl
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    # the table point of each Liberty template whose delays go into the
+    # Verilog specify block: input slew in ns and output load in pF
+    variable specify_points {delay_gate {0.1 0.01} delay_driver {0.1 0.1}}
 }
+
+source [file join $views::root char libread.tcl]
 
 # Read one description into a dict
 proc views::read_cell {path} {
@@ -275,11 +280,57 @@ proc views::spice {cell} {
     return [join $lines \n]\n
 }
 
-# Functional Verilog model
-proc views::verilog {cell} {
+# Path delays of one cell from a Liberty: a list of {related output rise
+# fall note} in ns, fall "" where the arc has no fall table, each at the
+# stated point of its template
+proc views::delays {library name} {
+    variable specify_points
+    set groups [libread::children $library cell $name]
+    if {[llength $groups] != 1} {
+        error "[llength $groups] cells $name in the Liberty"
+    }
+    set result [list]
+    foreach pin [libread::children [lindex $groups 0] pin] {
+        foreach timing [libread::children $pin timing] {
+            set related [libread::attr $timing related_pin]
+            set values [list]
+            set points [list]
+            foreach kind {cell_rise cell_fall} {
+                set tables [libread::children $timing $kind]
+                if {![llength $tables]} {
+                    lappend values ""
+                    continue
+                }
+                set template [lindex [dict get [lindex $tables 0] args] 0]
+                if {![dict exists $specify_points $template]} {
+                    error "$name: no specify point for template '$template'"
+                }
+                lassign [dict get $specify_points $template] slew load
+                set table [libread::table $library [lindex $tables 0]]
+                if {[lsearch -real [lindex $table 0] $slew] < 0 || [lsearch -real [lindex $table 1] $load] < 0} {
+                    error "$name: the specify point $slew ns, $load pF is not a point of the $kind table of $related to [lindex [dict get $pin args] 0]"
+                }
+                lappend values [format %.4f [libread::lookup $table $slew $load]]
+                lappend points "$slew ns, $load pF"
+            }
+            if {[lindex $values 0] eq ""} {
+                error "$name: the arc of $related to [lindex [dict get $pin args] 0] has no cell_rise"
+            }
+            lappend result [list $related [lindex [dict get $pin args] 0] {*}$values [lindex $points 0]]
+        }
+    }
+    return $result
+}
+
+# Functional Verilog model, with a specify block when delays are given
+proc views::verilog {cell {delays {}} {liberty ""}} {
     set name [dict get $cell name]
     set signals [concat [dict get $cell outputs] [dict get $cell inputs]]
-    set lines [list [views::header $cell //] "" "`timescale 1ns/10ps" "`celldefine"]
+    set lines [list [views::header $cell //]]
+    if {[llength $delays]} {
+        lappend lines "// Path delays from [views::relative $liberty] at the table point named on each line."
+    }
+    lappend lines "" "`timescale 1ns/10ps" "`celldefine"
     lappend lines "module $name ([join $signals {, }]);"
     if {[llength [dict get $cell outputs]]} {
         lappend lines "  output [join [dict get $cell outputs] {, }];"
@@ -289,6 +340,18 @@ proc views::verilog {cell} {
     }
     dict for {pin expression} [dict get $cell functions] {
         lappend lines "  assign $pin = [string map {! ~} $expression];"
+    }
+    if {[llength $delays]} {
+        lappend lines "  specify"
+        foreach delay $delays {
+            lassign $delay related output rise fall point
+            if {$fall eq ""} {
+                lappend lines "    ($related => $output) = $rise; // rise only, at $point"
+            } else {
+                lappend lines "    ($related => $output) = ($rise, $fall); // rise, fall at $point"
+            }
+        }
+        lappend lines "  endspecify"
     }
     lappend lines "endmodule" "`endcelldefine"
     return [join $lines \n]\n
@@ -303,18 +366,38 @@ proc views::write {path text} {
 
 proc views::main {arguments} {
     set out .
-    if {[lindex $arguments 0] eq "-out"} {
-        set out [lindex $arguments 1]
+    set liberty ""
+    while {[lindex $arguments 0] in {-out -liberty}} {
+        if {[llength $arguments] < 2} {
+            error "[lindex $arguments 0] needs a value"
+        }
+        set [string range [lindex $arguments 0] 1 end] [lindex $arguments 1]
         set arguments [lrange $arguments 2 end]
     }
     if {![llength $arguments]} {
-        error "usage: tclsh gen/views.tcl ?-out DIR? cells/CELL.tcl ..."
+        error "usage: tclsh gen/views.tcl ?-out DIR? ?-liberty TYPICAL.lib? cells/CELL.tcl ..."
+    }
+    set library ""
+    if {$liberty ne ""} {
+        if {![file isfile $liberty]} {
+            error "$liberty: no such Liberty file"
+        }
+        set channel [open $liberty r]
+        set library [libread::parse [read $channel]]
+        close $channel
     }
     foreach path $arguments {
         set cell [views::read_cell $path]
         set name [dict get $cell name]
+        set delays {}
+        if {$library ne "" && [llength [dict get $cell outputs]]} {
+            set delays [views::delays $library $name]
+            if {![llength $delays]} {
+                error "$liberty: no timing arc of $name"
+            }
+        }
         views::write [file join $out spice $name.spice] [views::spice $cell]
-        views::write [file join $out verilog $name.v] [views::verilog $cell]
+        views::write [file join $out verilog $name.v] [views::verilog $cell $delays $liberty]
         puts "views: $name ([llength [dict get $cell devices]] devices)"
     }
 }
