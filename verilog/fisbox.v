@@ -9,6 +9,16 @@ module fisbox_and2_1 (Q, Q_N, A, A_N, B, B_N, CLK);
   input A, A_N, B, B_N, CLK;
   assign Q = CLK & A & B;
   assign Q_N = CLK & ((A_N & (B | B_N)) | (B_N & (A | A_N)));
+  specify
+    (CLK => Q) = (0.1949, 0.3221); // rise, fall at 0.1 ns, 0.01 pF
+    (A => Q) = 0.1844; // rise only, at 0.1 ns, 0.01 pF
+    (B => Q) = 0.1842; // rise only, at 0.1 ns, 0.01 pF
+    (CLK => Q_N) = (0.2005, 0.3258); // rise, fall at 0.1 ns, 0.01 pF
+    (A => Q_N) = 0.1897; // rise only, at 0.1 ns, 0.01 pF
+    (A_N => Q_N) = 0.1937; // rise only, at 0.1 ns, 0.01 pF
+    (B => Q_N) = 0.1881; // rise only, at 0.1 ns, 0.01 pF
+    (B_N => Q_N) = 0.1911; // rise only, at 0.1 ns, 0.01 pF
+  endspecify
 endmodule
 `endcelldefine
 
@@ -18,6 +28,18 @@ module fisbox_xor2_1 (Q, Q_N, A, A_N, B, B_N, CLK);
   input A, A_N, B, B_N, CLK;
   assign Q = CLK & ((A & B_N) | (A_N & B));
   assign Q_N = CLK & ((A & B) | (A_N & B_N));
+  specify
+    (CLK => Q) = (0.2016, 0.3255); // rise, fall at 0.1 ns, 0.01 pF
+    (A => Q) = 0.1925; // rise only, at 0.1 ns, 0.01 pF
+    (A_N => Q) = 0.1909; // rise only, at 0.1 ns, 0.01 pF
+    (B => Q) = 0.1895; // rise only, at 0.1 ns, 0.01 pF
+    (B_N => Q) = 0.1917; // rise only, at 0.1 ns, 0.01 pF
+    (CLK => Q_N) = (0.1964, 0.3231); // rise, fall at 0.1 ns, 0.01 pF
+    (A => Q_N) = 0.1879; // rise only, at 0.1 ns, 0.01 pF
+    (A_N => Q_N) = 0.1906; // rise only, at 0.1 ns, 0.01 pF
+    (B => Q_N) = 0.1868; // rise only, at 0.1 ns, 0.01 pF
+    (B_N => Q_N) = 0.1898; // rise only, at 0.1 ns, 0.01 pF
+  endspecify
 endmodule
 `endcelldefine
 
@@ -26,6 +48,9 @@ module fisbox_clkbuf_4 (X, A);
   output X;
   input A;
   assign X = A;
+  specify
+    (A => X) = (0.1861, 0.1816); // rise, fall at 0.1 ns, 0.1 pF
+  endspecify
 endmodule
 `endcelldefine
 
