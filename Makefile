@@ -25,7 +25,7 @@ TYPICAL := lib/fisbox_tt_1p20V_25C.lib
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
 CHAR_INPUTS := char benches/gate_charge.tcl gen/views.tcl cells $(addprefix layout/,$(addsuffix .mag,$(CELLS)))
 
-.PHONY: all layouts build char views sizing sizing-extracted sizing-glitch rails clkbuf review tracks test unit signoff check-kit clean
+.PHONY: all layouts build char views sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf review tracks test unit signoff check-kit clean
 
 all: layouts views sizing rails clkbuf
 
@@ -112,6 +112,14 @@ sizing-extracted: check-kit
 	$(SIZING) -grounded -schematic -length 29.76 -dir build/sizing_schematic invp110_dpdn071 invp220_dpdn071_pre032 \
 		dpdn094 dpdn094_foot376 dpdn100_foot376 dpdn150_foot376 dpdn150_foot564_invp330 foot376 \
 		$(call SIZING_REPORT,results_schematic.txt)
+
+# The library's sizing clocked from the drawn clock driver instead of the
+# kit's buffer, at ss and tt
+sizing-driver: check-kit
+	mkdir -p build
+	signoff extract $(CONFIG) fisbox_clkbuf_4
+	$(SIZING) -driver fisbox_clkbuf_4 -dir build/sizing_extracted_driver $(CHOSEN) $(call SIZING_REPORT,results_driver.txt)
+	$(SIZING) -driver fisbox_clkbuf_4 -corner tt -dir build/sizing_extracted_driver_tt $(CHOSEN) $(call SIZING_REPORT,results_driver_tt.txt)
 
 # The library's sizing with the 0.35 um inverter NMOS of the earlier gates and
 # coupled channel rails: the run is refused, because a losing rail passes 10 %

@@ -72,6 +72,7 @@ namespace eval sizing_extracted {
     variable reuse 0
     variable coupled 1
     variable driver_sites 8
+    variable driver sg13g2_buf_8
     variable wires {}
 
     # gates of equation (1) in evaluation order: output, cell, pin A, pin B
@@ -352,6 +353,17 @@ proc sizing_extracted::measurement_names {} {
     return $names
 }
 
+# Extracted netlist of the drawn clock driver, from signoff extract
+proc sizing_extracted::driver_netlist {} {
+    variable root
+    variable driver
+    set netlist [file join $root build extracted $driver.spice]
+    if {![file isfile $netlist]} {
+        error "$netlist: no extracted netlist of the clock driver (run signoff extract signoff/fisbox.toml $driver)"
+    }
+    return $netlist
+}
+
 # Deck of the eight gates joined by equation (1) at the chosen corner
 proc sizing_extracted::deck {netlists wire_ff {partner_ff 0}} {
     variable corner
@@ -369,6 +381,9 @@ proc sizing_extracted::deck {netlists wire_ff {partner_ff 0}} {
     foreach cell [dict keys $netlists] {
         lappend lines ".include [file normalize [dict get $netlists $cell]]"
     }
+    if {$sizing_extracted::driver ne "sg13g2_buf_8"} {
+        lappend lines ".include [driver_netlist]"
+    }
     set pins [dict create and [gate_charge::ports [dict get $netlists fisbox_and2_1] fisbox_and2_1] \
         xor [gate_charge::ports [dict get $netlists fisbox_xor2_1] fisbox_xor2_1]]
     set count [llength [cycles]]
@@ -380,7 +395,13 @@ proc sizing_extracted::deck {netlists wire_ff {partner_ff 0}} {
     # supply, the ideal clock and the kit buffer that drives CLK
     lappend lines "" "VDD vdd 0 $vdd" "VLOAD vload 0 $vdd"
     lappend lines "VCLKIN clk_in 0 [pwl $every $vdd]" "VRZ rz 0 [pwl $every $vdd]"
-    lappend lines "XCLK clk clk_in vdd 0 sg13g2_buf_8"
+    variable driver
+    if {$driver eq "sg13g2_buf_8"} {
+        lappend lines "XCLK clk clk_in vdd 0 sg13g2_buf_8"
+    } else {
+        lappend lines [gate_charge::instance clk $driver [gate_charge::ports [driver_netlist] $driver] \
+            {X clk A clk_in VDD vdd VSS 0}]
+    }
 
     # port pairs from SABL ANDs on the same clock, their B pair set as a follower
     foreach port $ports {
@@ -714,6 +735,9 @@ proc sizing_extracted::option_value {option value unit} {
 }
 
 proc sizing_extracted::main {argv} {
+    variable root
+    variable driver
+    variable driver_sites
     variable wires
     variable coupled
     variable fixed_length
@@ -764,6 +788,18 @@ proc sizing_extracted::main {argv} {
             }
             -grounded {
                 set coupled 0
+            }
+            -driver {
+                if {![llength $argv]} {
+                    error "-driver needs a cell"
+                }
+                set argv [lassign $argv driver]
+                if {$driver ni {sg13g2_buf_8 fisbox_clkbuf_4}} {
+                    error "unknown clock driver '$driver', expected sg13g2_buf_8 or fisbox_clkbuf_4"
+                }
+                if {$driver ne "sg13g2_buf_8"} {
+                    set driver_sites [sites [file join $root layout $driver.mag]]
+                }
             }
             -corner {
                 if {![llength $argv]} {
@@ -852,14 +888,14 @@ proc sizing_extracted::main {argv} {
     dict with corner {
         puts "* eight $level gates of equation (1) at $corner_name ($lib, $vdd V, $temp C), 16 inputs after a warm-up cycle"
     }
-    puts [format "* CLK %.2f ns high and %.2f ns low, from sg13g2_buf_8 driving 12 gates, its input an ideal %.0f ps edge" \
-        $high $low [expr {$edge * 1000}]]
+    puts [format "* CLK %.2f ns high and %.2f ns low, from %s driving 12 gates, its input an ideal %.0f ps edge" \
+        $high $low $driver [expr {$edge * 1000}]]
     puts [format "* every rail between gates carries the Magic extraction of a channel's Metal1 rail at a %.2f um pitch (wire_um, wire_ff)" \
         $wire_pitch]
     if {$fixed_length ne ""} {
         puts [format "* every channel is %.2f um long" $fixed_length]
     } elseif {$level eq "extracted"} {
-        puts "* a channel is as long as the candidate's slice, two gates, the tap and 8 sites of clock driver"
+        puts "* a channel is as long as the candidate's slice, two gates, the tap and $driver_sites sites of clock driver"
     } else {
         puts [format "* every channel is %.2f um long, the slice of the 24-site gates" $wire_length]
     }
@@ -904,7 +940,8 @@ source [file join $sizing_extracted::root benches capacitors.tcl]
 set sizing_extracted::defaults [dict create \
     fixed_length "" reuse 0 coupled 1 wire_pitch $sizing_extracted::wire_pitch \
     high $sizing_extracted::high low $sizing_extracted::low corner_name ss \
-    corner [dict get $sizing_extracted::corners ss] build $sizing_extracted::build]
+    corner [dict get $sizing_extracted::corners ss] build $sizing_extracted::build \
+    driver $sizing_extracted::driver driver_sites $sizing_extracted::driver_sites]
 
 # run unless sourced by a test
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
