@@ -14,6 +14,7 @@ at tt and ss and the XOR does not yet (1.9 % at ss), see :doc:`charge`.
 
    sizing
    clkbuf
+   characterisation
    charge
    late_arrival
    floorplan
@@ -179,13 +180,16 @@ View            Folder        Made by
 description     ``cells/``    written by hand
 layout          ``layout/``   ``layout/CELL.tcl`` in Magic, committed as ``.mag``
 schematic       ``spice/``    ``gen/views.tcl`` from ``cells/``, never from layout
-Verilog         ``verilog/``  ``gen/views.tcl`` from ``cells/``
+Verilog         ``verilog/``  ``gen/views.tcl`` from ``cells/``, with path delays
+                              from the typical Liberty
 LEF             ``lef/``      ``layout/views.tcl`` (Magic ``lef write``)
+Liberty         ``lib/``      ``char/char.tcl`` at tt and ss (:doc:`characterisation`)
 GDS             ``build/``    ``layout/views.tcl``, never committed
 ==============  ============  ======================================================
 
-``make`` places the layouts, builds every view into ``build/``, refreshes the
-committed ``spice/``, ``verilog/`` and ``lef/`` and runs the sizing bench.
+``make`` places the layouts, builds every view into ``build/``, characterises
+every cell, refreshes the committed ``spice/``, ``verilog/``, ``lef/`` and
+``lib/`` and runs the benches.
 
 Magic writes every shape of a pin's net into the pin, poly included.
 ``layout/views.tcl`` moves the poly of each pin into the macro's OBS
@@ -200,6 +204,7 @@ Sign-off
 
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. Today the run
 ends in ``SIGNOFF OPEN``: ``drc``, ``lvs``, ``pex``, ``lef``, ``original``,
-``abutment``, ``logic``, ``rebuilt`` and ``lock`` pass for the four cells, and
-every other check is an open item of ``signoff/pending``, which lists
-everything of the specification that is not built or not met yet.
+``abutment``, ``logic``, ``liberty``, ``arcs``, ``rebuilt`` and ``lock`` pass
+for the five cells, and every other check is an open item of
+``signoff/pending``, which lists everything of the specification that is not
+built or not met yet.

@@ -11,10 +11,19 @@ make
 make test
 ```
 
-`make` is the main job: it places the layouts from their scripts, generates the schematic, Verilog, GDS and LEF views of every cell, and runs the sizing bench. `make test` runs the project's unit tests and then the sign-off, `signoff run signoff/fisbox.toml`.
+`make` is the main job: it places the layouts from their scripts, generates the schematic, Verilog, GDS and LEF views of every cell, characterises every cell at tt and ss into the Liberty views in `lib/`, and runs the sizing, rail and clock-driver benches. `make test` builds the views and the Liberty into `build/`, runs the project's unit tests and then the sign-off, `signoff run signoff/fisbox.toml`.
 
 ## Tools
 
 The project needs Magic, ngspice, KLayout, Netgen, Icarus Verilog, Tcl 8.6 with tcllib, and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing; `signoff` and the kit must already be present.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check that failed is an open item of `signoff/pending`, which lists everything of the specification that is not built or not met yet.
+
+## Budget
+
+Measured core time of the stages that `make test` runs. The characterisation figures are the `core_s` lines of `char/results_tt.txt` and `char/results_ss.txt` (`make views`, inputs of commit 8e1448e, 8 workers); they sum the user and system time of every ngspice process.
+
+| stage | core-minutes | run |
+|---|---|---|
+| characterisation at tt, 25 ngspice jobs | 6.8 | `make views`, commit 8e1448e |
+| characterisation at ss, 25 ngspice jobs | 6.6 | `make views`, commit 8e1448e |
