@@ -62,9 +62,10 @@ proc refusal {path} {
     return accepted
 }
 
+# Generate cells/ views as make does, with the typical Liberty's delays
 proc generate {folder args} {
-    lassign [run_views -out $folder {*}[lmap cell $args {string cat cells/ $cell .tcl}]] \
-        status output
+    lassign [run_views -out $folder -liberty lib/fisbox_tt_1p20V_25C.lib \
+        {*}[lmap cell $args {string cat cells/ $cell .tcl}]] status output
     if {$status} {
         error "generator failed: $output"
     }
@@ -476,7 +477,7 @@ test generator-9.1 {includes nested four deep are accepted} -body {
 
 test generator-9.2 {the command line without descriptions exits 1 with its usage} -body {
     run_views
-} -result {1 {views: usage: tclsh gen/views.tcl ?-out DIR? cells/CELL.tcl ...}}
+} -result {1 {views: usage: tclsh gen/views.tcl ?-out DIR? ?-liberty TYPICAL.lib? cells/CELL.tcl ...}}
 
 puts "paths in headers"
 
@@ -501,7 +502,7 @@ foreach {place description} [list / [file join $root cells fisbox_and2_1.tcl] \
         build/tests/generator [file join .. .. .. cells fisbox_and2_1.tcl]] {
     test generator-10.[incr number] "views generated in $place from $description equal the committed ones" -body {
         set out [file normalize [workspace paths$number]]
-        run_views_in $place -out $out $description
+        run_views_in $place -out $out -liberty [file join $::root lib fisbox_tt_1p20V_25C.lib] $description
         list [expr {[slurp $out/spice/fisbox_and2_1.spice] eq [slurp spice/fisbox_and2_1.spice]}] \
             [expr {[slurp $out/verilog/fisbox_and2_1.v] eq [slurp verilog/fisbox_and2_1.v]}]
     } -result {1 1}
