@@ -25,9 +25,9 @@ TYPICAL := lib/fisbox_tt_1p20V_25C.lib
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
 CHAR_INPUTS := char benches/gate_charge.tcl gen/views.tcl cells $(addprefix layout/,$(addsuffix .mag,$(CELLS)))
 
-.PHONY: all layouts build char views sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf review tracks test unit signoff check-kit clean
+.PHONY: all layouts build char views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf char-hand review tracks test unit signoff check-kit clean
 
-all: layouts views sizing rails clkbuf
+all: layouts views datasheets sizing rails clkbuf
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
@@ -74,6 +74,11 @@ views: build
 		cp build/verilog/$$cell.v verilog/ && \
 		cp build/lef/$$cell.lef lef/ || exit 1; \
 	done
+
+# Datasheet pages of every cell in doc/cells, from the committed Liberty and
+# characteriser reports and the kit's Liberty
+datasheets: check-kit
+	tclsh gen/datasheets.tcl
 
 
 sizing: check-kit
@@ -137,6 +142,14 @@ clkbuf: check-kit
 	{ echo "# tclsh benches/clkbuf.tcl -corner CORNER, inputs at $(call revision,benches/clkbuf.tcl cells layout/fisbox_clkbuf_4.mag layout/fisbox_and2_1.mag)"; \
 	  for corner in tt ss; do tclsh benches/clkbuf.tcl -corner $$corner || exit 1; done; } > build/clkbuf.txt
 	mv build/clkbuf.txt benches/clkbuf_results.txt
+
+# The AND's characterised cycle energy against a hand sum of C*V^2 and its
+# leakage against DC operating points, at tt and ss
+char-hand: check-kit
+	signoff extract $(CONFIG) fisbox_and2_1
+	{ echo "# tclsh benches/char_hand.tcl -corner CORNER, inputs at $(call revision,benches/char_hand.tcl benches/gate_charge_hand.tcl benches/gate_charge.tcl char lib layout/fisbox_and2_1.mag)"; \
+	  for corner in tt ss; do tclsh benches/char_hand.tcl -corner $$corner || exit 1; done; } > build/char_hand.txt
+	mv build/char_hand.txt benches/char_hand_results.txt
 
 # Free vertical Metal2 tracks over every cell, from the committed LEF views
 tracks:

@@ -23,8 +23,9 @@ namespace eval char {
     variable clock_rise 0.5
     variable side_rise 1.0
     variable input_rise 2.0
-    variable high 3.0
+    variable high 2.5
     variable tail 2.5
+    variable input_lag 0.1
     # leakage: each state held this long, and averaged over its second half
     variable leak_stop 1000.0
     variable leak_step 10.0
@@ -113,32 +114,59 @@ proc char::edge_measures {id from output edge vdd from_edge} {
         "${id}_s$tag $slew"]
 }
 
-# Runs of an SABL arc from CLK: every side state at every table point
+# PWL points of a rail with a pulse from each rise to each fall (ns)
+proc char::pulses {vdd slew edges} {
+    set r [ramp $slew]
+    set points [list 0 0]
+    foreach {rise fall} $edges {
+        lappend points [expr {$rise * 1e-9}] 0 [expr {($rise + $r) * 1e-9}] $vdd \
+            [expr {$fall * 1e-9}] $vdd [expr {($fall + $r) * 1e-9}] 0
+    }
+    lappend points 1 0
+    return $points
+}
+
+# Runs of an SABL arc from CLK: every side state at every table point. The
+# first cycle gives the delays, with the inputs high from the start; they
+# fall once the output has fallen. The second cycle gives the energy, with
+# the inputs returning to zero as in a macro: they rise after CLK rises and
+# fall after it falls.
 proc char::clock_runs {arc slews loads vdd outputs} {
     variable clock_rise
     variable high
     variable tail
+    variable fixed_slew
+    variable input_lag
     set runs [list]
     set output [dict get $arc output]
     foreach side [dict get $arc sides] k [lsearch -all [dict get $arc sides] *] {
         foreach slew $slews i [lsearch -all $slews *] {
+            set r [ramp $slew]
             set fall [expr {$clock_rise + $high}]
-            set stop [expr {$fall + [ramp $slew] + $tail}]
+            set release [expr {$fall + $r + $tail}]
+            set second [expr {$release + [ramp $fixed_slew] + 0.5}]
+            set second_fall [expr {$second + $high}]
+            set stop [expr {$second_fall + $r + $tail}]
+            set clock [pulses $vdd $slew [list $clock_rise $fall $second $second_fall]]
+            set input [pulses $vdd $fixed_slew [list 0 $release \
+                [expr {$second + $r + $input_lag}] [expr {$second_fall + $r + $input_lag}]]]
+            # held high from the start, not rising at zero
+            set input [lreplace $input 0 3 0 $vdd]
             foreach load $loads j [lsearch -all $loads *] {
                 set id k${k}s${i}l${j}
-                set sources [dict create CLK [edge $vdd $clock_rise $slew $fall]]
+                set sources [dict create CLK $clock]
                 dict for {pin value} $side {
-                    dict set sources $pin [level $value $vdd]
+                    dict set sources $pin [expr {$value ? $input : [level 0 $vdd]}]
                 }
                 set measures [concat \
                     [edge_measures $id CLK $output rise $vdd rise] \
                     [edge_measures $id CLK $output fall $vdd fall] \
-                    [list "${id}_qr integ i(vvdd) from=[ns [expr {$clock_rise - 0.05}]] to=[ns [expr {$fall - 0.05}]]" \
-                        "${id}_qf integ i(vvdd) from=[ns [expr {$fall - 0.05}]] to=[ns $stop]" \
+                    [list "${id}_qr integ i(vvdd) from=[ns [expr {$second - 0.05}]] to=[ns [expr {$second_fall - 0.05}]]" \
+                        "${id}_qf integ i(vvdd) from=[ns [expr {$second_fall - 0.05}]] to=[ns $stop]" \
                         "${id}_il avg i(vvdd) from=[ns 0.1] to=[ns [expr {$clock_rise - 0.1}]]"]]
                 lappend runs [dict create label "[arcs::describe $side], slew $slew ns, load $load pF" \
                     sources $sources loads [lmap_loads $outputs $load] stop [expr {$stop * 1e-9}] \
-                    measures $measures window [list [expr {$fall - $clock_rise}] [expr {$stop - $fall + 0.05}]] \
+                    measures $measures window [list $high [expr {$stop - $second_fall + 0.05}]] \
                     point [list $k $i $j] load $load]
             }
         }
@@ -338,20 +366,6 @@ proc char::cycle_charges {jobs results} {
         }
     }
     return $charges
-}
-
-# Spread of charges, (max - min) / max in percent
-proc char::spread_pct {charges} {
-    set values [dict values $charges]
-    if {![llength $values]} {
-        error "no cycle charge"
-    }
-    set high [tcl::mathfunc::max {*}$values]
-    set low [tcl::mathfunc::min {*}$values]
-    if {$high <= 0} {
-        error "the largest cycle charge is not positive: $high fC"
-    }
-    return [expr {100.0 * ($high - $low) / $high}]
 }
 
 # Capacitance runs of a cell: each input rises and falls with the others
@@ -714,7 +728,8 @@ proc char::main {argv} {
             puts [format "%s.charge_fc.%s = %.3f" $name $state $charge]
         }
         puts [format "%s.charge_mean_fc = %.3f" $name [expr {[tcl::mathop::+ {*}[dict values $charges]] / [dict size $charges]}]]
-        puts [format "%s.charge_spread_pct = %.3f" $name [spread_pct $charges]]
+        set items [lmap charge [dict values $charges] {list {} {} $charge}]
+        puts [format "%s.charge_spread_pct = %.3f" $name [gate_charge::spread_pct $items]]
     }
     puts "# cycle charges from VDD, CLK slew [lindex $slews $i] ns, [lindex $loads $j] pF on each output"
     set library_cells [list]
@@ -729,7 +744,9 @@ proc char::main {argv} {
         "gate rises while CLK is high and falls only after CLK falls. Each arc's tables hold the" \
         "slowest of its side states at each point; delays at 50 %, slews 20 to 80 %." \
         "Energy: rise_power is the supply energy from CLK rise to CLK fall less the load's C*V^2," \
-        "fall_power the energy from CLK fall to the end of the precharge, both less leakage."] \n]
+        "fall_power the energy from CLK fall to the end of the precharge, both less leakage, in a" \
+        "cycle whose inputs return to zero: they rise 0.1 ns after the CLK edge ends and fall" \
+        "0.1 ns after CLK falls, as at the end of the cycle before."] \n]
     set library [dict create name [dict get $liberty_names $corner] comment $comment temp $temp vdd $vdd \
         max_transition [lindex [dict get $templates gate] 0 end] templates $templates cells $library_cells]
     set text [liberty::text $library]
