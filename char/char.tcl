@@ -659,11 +659,9 @@ proc char::main {argv} {
     set out [file join $libdir [dict get $liberty_names $corner].lib]
     set header [gate_charge::header $corner]
     set init "[string trimright [fileutil::cat [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]]\nset num_threads=1\n"
-    file delete -force $dir
-    # every description and netlist is read before any run starts
+    # read every description and netlist before the run folder is emptied
     set described [dict create]
-    set all_jobs [dict create]
-    set scripts [list]
+    set cell_jobs [dict create]
     foreach name $cells {
         set cell [views::read_cell [file join $root cells $name.tcl]]
         dict set described $name $cell
@@ -675,7 +673,13 @@ proc char::main {argv} {
         if {![file isfile $netlist]} {
             error "$netlist: no extracted netlist of $name (run signoff extract)"
         }
-        set ports [gate_charge::ports $netlist $name]
+        dict set cell_jobs $name [list $netlist [gate_charge::ports $netlist $name] $jobs]
+    }
+    file delete -force $dir
+    set all_jobs [dict create]
+    set scripts [list]
+    dict for {name item} $cell_jobs {
+        lassign $item netlist ports jobs
         dict for {job_name job} $jobs {
             set run [file join $dir $job_name]
             file mkdir $run

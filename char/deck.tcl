@@ -87,6 +87,9 @@ proc deck::names {job} {
 # Values of one log: every measure of the job must be there, once, as a
 # number; an aborted transient or an ngspice error fails
 proc deck::read_log {text job title} {
+    if {[regexp -line {Error: measure\s+(\S+).*} $text found name]} {
+        error "$title: measure $name failed: '[string trim $found]'"
+    }
     foreach pattern {{tran simulation\(s\) aborted} {Timestep too small} {doAnalyses:.*} \
             {[Ee]rror:.*} {no convergence.*}} {
         if {[regexp -line $pattern $text found]} {
@@ -96,7 +99,7 @@ proc deck::read_log {text job title} {
     set expected [names $job]
     set values [dict create]
     foreach line [split $text \n] {
-        if {![regexp {^\s*([a-z][a-z0-9_]*)\s+=\s*(\S+)} $line -> name value]} {
+        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
             continue
         }
         if {[lsearch -exact $expected $name] < 0} {

@@ -13,7 +13,8 @@ proc libread::tokens {text} {
     set pattern {\A(?:(\s+)|(/\*(?:[^*]|\*+[^*/])*\*+/)|(//[^\n]*)|(\\\n)|("(?:[^"\\]|\\.)*")|([-+A-Za-z0-9_.!&|*^'\[\]<>=]+)|([(){}:;,]))}
     while {$at < $length} {
         if {![regexp -start $at -indices $pattern $text whole space block linec cont string word punct]} {
-            error "line $line: cannot read '[string range $text $at [expr {$at + 20}]]'"
+            set rest [lindex [split [string range $text $at [expr {$at + 20}]] \n] 0]
+            error "line $line: cannot read '$rest'"
         }
         lassign $whole from to
         set piece [string range $text $from $to]
@@ -34,6 +35,9 @@ proc libread::tokens {text} {
 proc libread::parse {text} {
     variable tokens [tokens $text]
     variable at 0
+    if {![llength $tokens]} {
+        error "no Liberty statement in the text"
+    }
     set group [statement]
     if {$at < [llength $tokens]} {
         error "line [lindex $tokens $at 2]: text after the library group"
@@ -78,7 +82,10 @@ proc libread::statement {} {
     lassign [peek] next text
     if {$next eq "punct" && $text eq ":"} {
         take
-        set value [lindex [take] 1]
+        lassign [take] value_kind value value_line
+        if {$value_kind eq "punct"} {
+            error "line $value_line: $name has no value, found '$value'"
+        }
         # a value may run over several words, as in an expression
         while {[lindex [peek] 0] eq "word"} {
             append value " " [lindex [take] 1]

@@ -383,8 +383,11 @@ proc views::main {arguments} {
             error "$liberty: no such Liberty file"
         }
         set channel [open $liberty r]
-        set library [libread::parse [read $channel]]
+        set text [read $channel]
         close $channel
+        if {[catch {libread::parse $text} library]} {
+            error "$liberty: $library"
+        }
     }
     foreach path $arguments {
         set cell [views::read_cell $path]

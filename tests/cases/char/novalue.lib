@@ -1,0 +1,6 @@
+library (fisbox_test) {
+  delay_model : table_lookup;
+  cell (fisbox_and2_1) {
+    area : ;
+  }
+}
