@@ -89,8 +89,13 @@ The other figures are these:
   ``rise_power`` table holds the supply energy from CLK rise to CLK fall less
   the load's C·V\ :sup:`2`, and ``fall_power`` the energy of the precharge
   after CLK falls, both less leakage. Their sum is the energy of a cycle
-  beyond the load. For the clock driver the two tables hold the energy of
-  ``A``'s rise and of its fall.
+  beyond the load. It is taken in a second cycle of the CLK arc's run, whose
+  inputs return to zero as in a macro: they rise 0.1 ns after the CLK edge
+  and fall 0.1 ns after CLK falls. In the first cycle, which gives the
+  delays, the inputs stay high until the output has fallen, and the
+  followers of the sense amplifier then recharge the DPDN's inner nodes as
+  well, which costs about 5 % more. For the clock driver the two tables hold
+  the energy of ``A``'s rise and of its fall.
 
 Verilog delays
 --------------

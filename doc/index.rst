@@ -15,6 +15,7 @@ at tt and ss and the XOR does not yet (1.9 % at ss), see :doc:`charge`.
    sizing
    clkbuf
    characterisation
+   characterisation_checks
    cells/index
    charge
    late_arrival
