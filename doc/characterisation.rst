@@ -109,24 +109,28 @@ Sign-off and effort
 -------------------
 
 ``signoff run signoff/fisbox.toml --only liberty,arcs,logic,rebuilt``, with
-the Liberty of commit 33412f6, passes at tt and ss for ``fisbox_and2_1``,
+the Liberty of commit e662132, passes at tt and ss for ``fisbox_and2_1``,
 ``fisbox_xor2_1`` and ``fisbox_clkbuf_4``: 53 of 53 Liberty items, 146 of 146
 arcs items (delays and slews within 5 % or 2 ps of signoff's own ngspice runs,
 and capacitance, leakage and energy within a factor of 1.35), 21 of 21 logic
-items and 20 of 20 rebuilt items. Tap and fill carry their area only, because
-their only pins are the supplies, which this Liberty does not list, like the
-kit's.
+items and 20 of 20 rebuilt items. Signoff measures the energy with the inputs
+held high, which reads about 5 % over the Liberty's. Tap and fill carry their
+area only, because their only pins are the supplies, which this Liberty does
+not list, like the kit's.
 
-The characterisation of the inputs of commit 8e1448e took these core seconds
+The characterisation of the inputs of commit 6d7b190 took these core seconds
 (``core_s`` in the reports, the sum of every ngspice process's user and system
 time), with 8 workers:
 
-======  ====  ==========  ==============
+======  ====  ==========  ===============
 Corner  Jobs  Core (s)    Wall, 8 workers
-======  ====  ==========  ==============
-tt      25    407.0       66.3 s
-ss      25    393.2       62.0 s
-======  ====  ==========  ==============
+======  ====  ==========  ===============
+tt      25    537.4       110.4 s
+ss      25    566.4       113.5 s
+======  ====  ==========  ===============
 
-Each report also holds each gate's supply charge per cycle in its four legal
-input states, which the cell's datasheet lists.
+The wall times are longer than 8 workers would need alone, because the sizing
+bench ran beside them. Each report also holds each gate's supply charge per
+cycle in its four legal input states, which the cell's datasheet lists. This
+charge counts VDD alone, with the inputs returning to zero, so it is not the
+figure of the gate charge rows of the specification (:doc:`charge`).
