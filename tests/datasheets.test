@@ -251,6 +251,12 @@ test datasheets-5.1 {every cell has a page, and every page says what made it} -s
     }
 } -result {{fisbox_and2_1.rst 1 1} {fisbox_clkbuf_4.rst 1 1} {fisbox_fill_1.rst 1 1} {fisbox_tap_1.rst 1 1} {fisbox_xor2_1.rst 1 1} {index.rst 1 1}}
 
+test datasheets-5.6 {the committed pages equal the ones just generated} -body {
+    lmap file [lsort [glob -tails -directory [file join $scratch pages] *.rst]] {
+        list $file [expr {[fileutil::cat [file join $scratch pages $file]] eq [fileutil::cat [file join doc cells $file]]}]
+    }
+} -result {{fisbox_and2_1.rst 1} {fisbox_clkbuf_4.rst 1} {fisbox_fill_1.rst 1} {fisbox_tap_1.rst 1} {fisbox_xor2_1.rst 1} {index.rst 1}}
+
 set page [fileutil::cat [file join $scratch pages fisbox_and2_1.rst]]
 set lib_text [fileutil::cat $lib_tt]
 set kit_text [fileutil::cat $kit_tt]
