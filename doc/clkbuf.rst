@@ -58,8 +58,10 @@ the extracted cell: a 1.80 um second-stage NMOS gave 21 % at ss.
 edge and tests the bench's reading of the log and its 10 % rule on both
 sides.
 
-The sizing on the extracted gates (see :doc:`sizing`) still clocks the gates
-from the kit's ``sg13g2_buf_8``, which gives 74 ps on 12 pins, and budgets
-8 sites for the driver. This driver's edges on 16 pins are about three times
-slower, so the gates' evaluation time is to be measured again with it. The
-Liberty views of the driver come with the characteriser.
+The sizing on the extracted gates (see :doc:`sizing`) was made with the
+kit's ``sg13g2_buf_8`` as the clock driver, which gives 74 ps on the 12 CLK
+pins of the eight gates and their port drivers. With this driver in its
+place the edge on those pins is 136 ps at ss, and the eight gates evaluate
+in 1.979 ns at ss instead of 1.950 ns (``make sizing-driver``). The driver's
+Liberty, its page among the datasheets (:doc:`cells/fisbox_clkbuf_4`) and its
+Verilog delays come from the characteriser (:doc:`characterisation`).

@@ -56,8 +56,8 @@ Wire                        on every rail between gates, a channel rail as
 Output load                 one gate input on each output rail
 CLK                         from ``sg13g2_buf_8`` driving the 12 extracted
                             CLK pins (0.074 ns slew, 20 to 80 %, at ss), 4 ns
-                            high and 2 ns low; the clock driver of the
-                            floorplan is not drawn yet
+                            high and 2 ns low; ``-driver fisbox_clkbuf_4``
+                            takes the drawn clock driver instead
 ``eval_ns``                 CLK rise to the last output rail, both at 50 %,
                             worst of the 16 inputs
 ``low_rail_v``              the highest level that a rail which must stay low
@@ -190,14 +190,21 @@ Run                                           eval_ns  low_rail_v  Report
 ss, CLK 4 ns high and 2 ns low                1.950    0.091       ``results.txt``
 ss, CLK 2.6 ns high and 2.6 ns low            1.949    0.091       ``results_period.txt``
 tt (``mos_tt``, 1.2 V, 25 C)                  1.177    0.099       ``results_tt.txt``
+ss, CLK from ``fisbox_clkbuf_4``              1.979    0.093       ``results_driver.txt``
+tt, CLK from ``fisbox_clkbuf_4``              1.195    0.101       ``results_driver_tt.txt``
 ============================================  =======  ==========  ========================
 
-The eight gates evaluate in 1.95 ns at ss. The architecture's evaluation row
+The eight gates evaluate in 1.95 ns at ss. Clocked from the drawn driver
+``fisbox_clkbuf_4``, whose edge on the 12 CLK pins is 0.136 ns against
+0.074 ns from ``sg13g2_buf_8``, and with channels two sites longer
+(30.72 um), they take 1.979 ns at ss and 1.195 ns at tt. These two runs are
+from ``make sizing-driver`` with the inputs of commit 6d7b190. The architecture's evaluation row
 asks for half a clock period with 20 % margin, which the gates alone meet
-with a 5.2 ns period (2.6 ns high, and 1.95 x 1.25 = 2.44 ns), and the run at
+with a 5.2 ns period (2.6 ns high, and 1.979 x 1.25 = 2.47 ns with the drawn
+driver), and the run at
 that period evaluates every input correctly and precharges every rail. The
-macro adds its wires and its clock driver, for which the 1.45 ns target left
-150 ps, so it will need about 5.3 ns (190 MHz) instead of 4 ns. The
+macro adds its wires, and its clock driver costs 29 ps, so it will need about
+5.3 ns (190 MHz) instead of 4 ns. The
 evaluation row of the macro stays open in ``signoff/pending`` with these
 figures.
 
