@@ -97,7 +97,7 @@ proc char::ns {value} {
     return [format %.6gn $value]
 }
 
-# Delay, slew and supply measures of one edge of an output
+# Delay and slew measures of one edge of an output
 proc char::edge_measures {id from output edge vdd from_edge} {
     set half [expr {0.5 * $vdd}]
     set low [expr {0.2 * $vdd}]
