@@ -27,7 +27,7 @@ CHAR_INPUTS := char benches/gate_charge.tcl gen/views.tcl cells $(addprefix layo
 
 .PHONY: all layouts build char views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf char-hand review tracks test unit signoff check-kit clean
 
-all: layouts views datasheets sizing rails clkbuf
+all: layouts views datasheets char-hand sizing rails clkbuf
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }

@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` is the main job: it places the layouts from their scripts, generates the schematic, Verilog, GDS and LEF views of every cell, characterises every cell at tt and ss into the Liberty views in `lib/`, and runs the sizing, rail and clock-driver benches. `make test` builds the views and the Liberty into `build/`, runs the project's unit tests and then the sign-off, `signoff run signoff/fisbox.toml`.
+`make` is the main job: it places the layouts from their scripts, generates the schematic, Verilog, GDS and LEF views of every cell, characterises every cell at tt and ss into the Liberty views in `lib/`, writes the datasheet pages, checks the AND's characterised energy and leakage a second way, and runs the sizing, rail and clock-driver benches. `make test` builds the views and the Liberty into `build/`, runs the project's unit tests and then the sign-off, `signoff run signoff/fisbox.toml`.
 
 ## Tools
 
