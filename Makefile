@@ -6,6 +6,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 # The sign-off configuration holds the one list of cells
 CELLS := $(shell tclsh gen/cells.tcl $(CONFIG))
 SABL := $(shell tclsh gen/cells.tcl -sabl $(CONFIG))
+LEAVES := $(shell tclsh gen/cells.tcl -leaves $(CONFIG))
+MACROS := $(shell tclsh gen/cells.tcl -macros $(CONFIG))
 ifeq ($(strip $(CELLS)),)
 $(error no cell list: tclsh gen/cells.tcl $(CONFIG) failed)
 endif
@@ -23,9 +25,9 @@ endef
 CORNERS := tt ss
 TYPICAL := lib/fisbox_tt_1p20V_25C.lib
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
-CHAR_INPUTS := char benches/gate_charge.tcl gen/views.tcl cells $(addprefix layout/,$(addsuffix .mag,$(CELLS)))
+CHAR_INPUTS := char benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
 
-.PHONY: all layouts build char views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf char-hand review tracks test unit signoff check-kit clean
+.PHONY: all layouts build char views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing char-hand review tracks test unit signoff check-kit clean
 
 all: layouts views datasheets char-hand sizing rails clkbuf
 
@@ -47,7 +49,7 @@ layouts: check-kit
 build: check-kit
 	tclsh gen/views.tcl -out build -liberty $(TYPICAL) $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
 	CELLS="$(CELLS)" $(MAGIC) layout/views.tcl </dev/null
-	tclsh gen/library.tcl -out build $(CELLS)
+	tclsh gen/library.tcl -out build $(addprefix -macro ,$(MACROS)) $(LEAVES)
 	$(MAKE) char
 
 # Liberty of every cell at tt and ss into build/lib, from the netlists of
@@ -57,7 +59,7 @@ char: check-kit
 	mkdir -p build/lib
 	for corner in $(CORNERS); do \
 		{ echo "# tclsh char/char.tcl -corner $$corner -libdir build/lib CELLS, inputs at $(call revision,$(CHAR_INPUTS))"; \
-		  tclsh char/char.tcl -corner $$corner -libdir build/lib $(CELLS); } > build/char_$$corner.txt || exit 1; \
+		  tclsh char/char.tcl -corner $$corner -libdir build/lib $(LEAVES); } > build/char_$$corner.txt || exit 1; \
 	done
 
 # Refresh the committed views from build/
@@ -68,7 +70,7 @@ views: build
 	cp build/lib/*.lib lib/
 	for corner in $(CORNERS); do cp build/char_$$corner.txt char/results_$$corner.txt || exit 1; done
 	tclsh gen/views.tcl -out build -liberty $(TYPICAL) $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
-	tclsh gen/library.tcl -out build $(CELLS)
+	tclsh gen/library.tcl -out build $(addprefix -macro ,$(MACROS)) $(LEAVES)
 	for cell in $(CELLS) fisbox; do \
 		cp build/spice/$$cell.spice spice/ && \
 		cp build/verilog/$$cell.v verilog/ && \
@@ -142,6 +144,16 @@ clkbuf: check-kit
 	{ echo "# tclsh benches/clkbuf.tcl -corner CORNER, inputs at $(call revision,benches/clkbuf.tcl cells layout/fisbox_clkbuf_4.mag layout/fisbox_and2_1.mag)"; \
 	  for corner in tt ss; do tclsh benches/clkbuf.tcl -corner $$corner || exit 1; done; } > build/clkbuf.txt
 	mv build/clkbuf.txt benches/clkbuf_results.txt
+
+# Evaluation time of the extracted macro, its ports driven by extracted ANDs
+# and its outputs loaded by them, at tt and ss
+TIMING_INPUTS := benches/timing.tcl benches/sizing_extracted/run.tcl benches/gate_charge.tcl cells layout
+
+timing: check-kit
+	signoff extract $(CONFIG) fisbox_sbox4 fisbox_and2_1 fisbox_clkbuf_4
+	{ echo "# tclsh benches/timing.tcl -corner CORNER, inputs at $(call revision,$(TIMING_INPUTS))"; \
+	  for corner in tt ss; do tclsh benches/timing.tcl -corner $$corner || exit 1; done; } > build/timing.txt
+	mv build/timing.txt benches/timing_results.txt
 
 # The AND's characterised cycle energy against a hand sum of C*V^2 and its
 # leakage against DC operating points, at tt and ss

@@ -189,6 +189,16 @@ Liberty         ``lib/``      ``char/char.tcl`` at tt and ss (:doc:`characterisa
 GDS             ``build/``    ``layout/views.tcl``, never committed
 ==============  ============  ======================================================
 
+The macro's description ``cells/fisbox_sbox4.tcl`` holds instances of the
+library's cells instead of devices, one line for each gate of equation (1) and
+one for the clock driver, with every port of each cell connected by name. Its
+schematic is a subcircuit of ``X`` lines that call the cells' subcircuits, and
+its Verilog model is a structural module, so that completion and the clock
+come from the cells' own models. The model has no specify block until the
+typical Liberty holds the macro. In ``spice/fisbox.spice`` and
+``verilog/fisbox.v`` the macro follows the row cells (``gen/library.tcl
+-macro fisbox_sbox4``), and ``lef/fisbox.lef`` holds the row cells only.
+
 ``make`` places the layouts, builds every view into ``build/``, characterises
 every cell, refreshes the committed ``spice/``, ``verilog/``, ``lef/`` and
 ``lib/`` and runs the benches.

@@ -33,7 +33,7 @@ proc cells::list_of {config} {
         set names {}
         foreach item [split $items ,] {
             set item [string trim $item]
-            if {![regexp {^"(fisbox_[a-z0-9]+_[0-9]+)"$} $item -> name]} {
+            if {![regexp {^"(fisbox_[a-z0-9]+(_[0-9]+)?)"$} $item -> name]} {
                 error "$config:$number: '$item' is not a quoted cell name"
             }
             if {$name in $names} {
@@ -49,12 +49,31 @@ proc cells::list_of {config} {
     error "$config: no cells in a \[library\] table"
 }
 
-# Cells whose circuit description has an output, the gates with logic
-proc cells::gates {config} {
+# Row cells, whose circuit description holds devices and no instances
+proc cells::leaves {config} {
     variable root
     uplevel #0 [list source [file join $root gen views.tcl]]
-    set gates {}
+    set leaves {}
     foreach name [list_of $config] {
+        set description [views::read_cell [file join $root cells $name.tcl]]
+        if {![llength [dict get $description instances]]} {
+            lappend leaves $name
+        }
+    }
+    return $leaves
+}
+
+# Macros, whose circuit description holds instances of the row cells
+proc cells::macros {config} {
+    set leaves [leaves $config]
+    return [lmap name [list_of $config] {expr {$name in $leaves ? [continue] : $name}}]
+}
+
+# Row cells whose circuit description has an output, the gates with logic
+proc cells::gates {config} {
+    variable root
+    set gates {}
+    foreach name [leaves $config] {
         set description [views::read_cell [file join $root cells $name.tcl]]
         if {[llength [dict get $description outputs]]} {
             lappend gates $name
@@ -78,8 +97,8 @@ proc cells::sabl {config} {
 
 # print the list unless sourced by a test
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: cells.tcl ?-gates|-sabl? CONFIG"
-    if {[llength $argv] == 2 && [lindex $argv 0] in {-gates -sabl}} {
+    set usage "usage: cells.tcl ?-leaves|-macros|-gates|-sabl? CONFIG"
+    if {[llength $argv] == 2 && [lindex $argv 0] in {-leaves -macros -gates -sabl}} {
         set command cells::[string range [lindex $argv 0] 1 end]
         set config [lindex $argv 1]
     } elseif {[llength $argv] == 1} {

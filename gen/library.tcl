@@ -82,6 +82,8 @@ proc library::verilog {folder cells} {
         } elseif {$kept ne [lindex $timescale 0]} {
             error "$path: `timescale differs from the first cell's"
         }
+        # the library holds every module, so a macro includes none
+        set body [lsearch -all -inline -not -glob $body "`include*"]
         lappend lines "" {*}[lsearch -all -inline -not -glob $body "`timescale*"]
     }
     return [join $lines \n]\n
@@ -113,22 +115,47 @@ proc library::lef {folder cells} {
     return [join $lines \n]\n
 }
 
+# A macro's subcircuit and module follow the row cells', and its abstract is
+# left out of the row cells' LEF
 proc library::main {arguments} {
     variable name
-    if {[lindex $arguments 0] ne "-out" || [llength $arguments] < 3} {
-        error "usage: library.tcl -out FOLDER CELL ..."
+    set usage "usage: library.tcl -out FOLDER ?-macro MACRO ...? CELL ..."
+    set folder ""
+    set macros {}
+    while {[lindex $arguments 0] in {-out -macro}} {
+        if {[llength $arguments] < 2} {
+            error $usage
+        }
+        lassign $arguments option value
+        if {$option eq "-out"} {
+            set folder $value
+        } else {
+            lappend macros $value
+        }
+        set arguments [lrange $arguments 2 end]
     }
-    set folder [lindex $arguments 1]
-    set cells [lrange $arguments 2 end]
+    set cells $arguments
+    if {$folder eq "" || ![llength $cells]} {
+        error $usage
+    }
+    foreach macro $macros {
+        if {$macro in $cells || [llength [lsearch -all -exact $macros $macro]] > 1} {
+            error "$macro is named twice"
+        }
+    }
 
     # write each view only after all three are read
-    set spice [spice $folder $cells]
-    set verilog [verilog $folder $cells]
+    set spice [spice $folder [concat $cells $macros]]
+    set verilog [verilog $folder [concat $cells $macros]]
     set lef [lef $folder $cells]
     write_file [file join $folder spice $name.spice] $spice
     write_file [file join $folder verilog $name.v] $verilog
     write_file [file join $folder lef $name.lef] $lef
-    puts "library: $name views of [llength $cells] cells"
+    if {[llength $macros]} {
+        puts "library: $name views of [llength $cells] cells, with [join $macros {, }]"
+    } else {
+        puts "library: $name views of [llength $cells] cells"
+    }
 }
 
 # run unless sourced by a test

@@ -9,6 +9,7 @@ namespace eval views {
     variable minimum_w 0.15
     variable minimum_l 0.13
     variable generator gen/views.tcl
+    variable nesting 0
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # the table point of each Liberty template whose delays go into the
     # Verilog specify block: input slew in ns and output load in pF
@@ -23,21 +24,32 @@ proc views::read_cell {path} {
         error "$path: no such circuit description"
     }
     set cell [dict create path $path kit "" name "" about "" ports {} inputs {} \
-        outputs {} supplies {} grounds {} functions {} devices {}]
+        outputs {} supplies {} grounds {} functions {} devices {} instances {}]
+
+    # keep the state of a macro whose instance this description is
+    set outer {}
+    foreach name {current folder depth place} {
+        if {[info exists ::views::$name]} {
+            dict set outer $name [set ::views::$name]
+        }
+    }
 
     set reader [interp create -safe]
-    foreach command {kit cell ports input output supply ground function device include} {
+    foreach command {kit cell ports input output supply ground function device instance include} {
         $reader alias $command views::command_$command $reader
     }
     set ::views::current $cell
     set ::views::folder [file dirname $path]
     set ::views::depth 0
-    set code [catch {views::evaluate $reader $path} message]
+    set code [catch {views::evaluate $reader $path} message options]
     interp delete $reader
-    if {$code} {
-        error "$path: $message"
-    }
     set cell $::views::current
+    dict for {name value} $outer {
+        set ::views::$name $value
+    }
+    if {$code} {
+        return -code error -errorcode [dict get $options -errorcode] "$path: $message"
+    }
     views::check $cell
     return $cell
 }
@@ -79,9 +91,10 @@ proc views::command_kit {reader name} {
     dict set ::views::current kit $name
 }
 
+# Leaf cells carry a drive and macros do not, which views::check holds each to
 proc views::command_cell {reader name {about ""}} {
-    if {![regexp {^fisbox_[a-z0-9]+_[0-9]+$} $name]} {
-        error "cell name '$name' is not of the form fisbox_FUNCTION_DRIVE"
+    if {![regexp {^fisbox_[a-z0-9]+(_[0-9]+)?$} $name]} {
+        error "cell name '$name' is not of the form fisbox_FUNCTION_DRIVE, or fisbox_NAME for a macro"
     }
     dict set ::views::current name $name
     dict set ::views::current about $about
@@ -143,6 +156,81 @@ proc views::command_device {reader name role type w l nets} {
         w $w l $l nets $nets file $file line $line]
 }
 
+# Instance of a leaf cell of cells/, its ports connected by name
+proc views::command_instance {reader name cell connections} {
+    variable root
+    variable nesting
+    if {$nesting} {
+        return -code error -errorcode {VIEWS NESTED} "instance $name: a macro cannot hold another macro"
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "instance name '$name' is not a name of letters, digits and _"
+    }
+    foreach instance [dict get $::views::current instances] {
+        if {[dict get $instance name] eq $name} {
+            error "instance $name given twice"
+        }
+    }
+    if {![regexp {^fisbox_[a-z0-9_]+$} $cell]} {
+        error "instance $name: '$cell' is not a cell name of the form fisbox_NAME"
+    }
+    set path [file join $root cells $cell.tcl]
+    if {![file isfile $path]} {
+        error "instance $name: no circuit description cells/$cell.tcl"
+    }
+
+    # read the cell, which must not hold instances of its own
+    incr nesting
+    set code [catch {views::read_cell $path} description options]
+    incr nesting -1
+    if {$code} {
+        if {[dict get $options -errorcode] eq {VIEWS NESTED}} {
+            error "instance $name: $cell is a macro, and a macro cannot hold another macro"
+        }
+        if {[string first "$path: " $description] == 0} {
+            set description "cells/$cell.tcl: [string range $description [string length "$path: "] end]"
+        }
+        error "instance $name: $description"
+    }
+
+    set kinds {}
+    foreach key {inputs outputs supplies grounds} kind {input output supply ground} {
+        foreach port [dict get $description $key] {
+            dict set kinds $port $kind
+        }
+    }
+    if {[llength $connections] % 2} {
+        error "instance $name: needs PIN NET pairs, got '$connections'"
+    }
+    set connected {}
+    foreach {port net} $connections {
+        if {$port ni [dict get $description ports]} {
+            error "instance $name: $cell has no port $port"
+        }
+        if {[dict exists $connected $port]} {
+            error "instance $name: port $port of $cell is connected twice"
+        }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+            error "instance $name: net '$net' on port $port is not a name of letters, digits and _"
+        }
+        dict set connected $port $net
+    }
+    set missing [lmap port [dict get $description ports] {
+        if {[dict exists $connected $port]} continue
+        set port
+    }]
+    if {[llength $missing] == 1} {
+        error "instance $name: port $missing of $cell is not connected"
+    } elseif {[llength $missing]} {
+        error "instance $name: ports [join $missing {, }] of $cell are not connected"
+    }
+
+    lassign $::views::place file line
+    dict lappend ::views::current instances [dict create name $name cell $cell \
+        ports [dict get $description ports] kinds $kinds connections $connected \
+        file $file line $line]
+}
+
 proc views::command_include {reader file} {
     if {[incr ::views::depth] > 4} {
         error "include nested too deep at $file"
@@ -167,6 +255,17 @@ proc views::check {cell} {
         if {[dict get $cell $key] eq ""} {
             error "$path: no $key given"
         }
+    }
+    set name [dict get $cell name]
+    set macro [expr {[llength [dict get $cell instances]] > 0}]
+    if {$macro && [llength [dict get $cell devices]]} {
+        error "$path: both devices and instances given, and a description has one or the other"
+    }
+    if {$macro && ![regexp {^fisbox_[a-z0-9]+$} $name]} {
+        error "$path: macro name '$name' is not of the form fisbox_NAME"
+    }
+    if {!$macro && ![regexp {^fisbox_[a-z0-9]+_[0-9]+$} $name]} {
+        error "$path: cell name '$name' is not of the form fisbox_FUNCTION_DRIVE"
     }
     if {[dict get $cell name] ne [file rootname [file tail $path]]} {
         error "$path: describes [dict get $cell name], not [file rootname [file tail $path]]"
@@ -193,8 +292,12 @@ proc views::check {cell} {
             error "$path: port $port is given more than one direction"
         }
     }
+    if {$macro && [dict size [dict get $cell functions]]} {
+        error "$path: function of [lindex [dict keys [dict get $cell functions]] 0] given,\
+            but a macro takes its function from its instances"
+    }
     foreach output [dict get $cell outputs] {
-        if {![dict exists $cell functions $output]} {
+        if {!$macro && ![dict exists $cell functions $output]} {
             error "$path: output $output has no function"
         }
     }
@@ -236,15 +339,103 @@ proc views::check {cell} {
     dict for {net reached} $terminals {
         if {[llength $reached] == 1 && $net ni $ports} {
             lassign [lindex $reached 0] device terminal
-            set where "line [dict get $device line]"
-            if {[dict get $device file] ne $path} {
-                set where "in [dict get $device file], $where"
-            }
+            set where [views::where $path $device]
             error "$path: $where: net $net has a single terminal,\
                 the $terminal of [dict get $device name]"
         }
     }
+    if {$macro} {
+        views::check_instances $cell
+    }
     return $cell
+}
+
+# Place of a device or instance for a message
+proc views::where {path item} {
+    set where "line [dict get $item line]"
+    if {[dict get $item file] ne $path} {
+        set where "in [dict get $item file], $where"
+    }
+    return $where
+}
+
+# Connections of a macro: every port used, inputs driven from outside only,
+# every other net driven exactly once and loaded, supplies on supply ports
+proc views::check_instances {cell} {
+    set path [dict get $cell path]
+    set ports [dict get $cell ports]
+    set kinds {}
+    foreach key {inputs outputs supplies grounds} kind {input output supply ground} {
+        foreach port [dict get $cell $key] {
+            dict set kinds $port $kind
+        }
+    }
+
+    # collect the pins on each net, refusing a supply pin off its rail
+    set pins {}
+    foreach instance [dict get $cell instances] {
+        set name [dict get $instance name]
+        set where [views::where $path $instance]
+        dict for {port net} [dict get $instance connections] {
+            set kind [dict get $instance kinds $port]
+            set rail ""
+            if {[dict exists $kinds $net]} {
+                set rail [dict get $kinds $net]
+            }
+            if {$kind in {supply ground} && $rail ne $kind} {
+                error "$path: $where: instance $name: $kind $port is on $net, which is not a $kind port"
+            }
+            if {$kind in {input output} && $rail in {supply ground}} {
+                error "$path: $where: instance $name: $kind $port is on the $rail $net"
+            }
+            dict lappend pins $net [list $name $port $kind $where]
+        }
+    }
+
+    foreach port $ports {
+        if {![dict exists $pins $port]} {
+            error "$path: port $port reaches no instance"
+        }
+    }
+
+    # one driver for every net but the inputs, which are driven from outside
+    dict for {net reached} $pins {
+        set drivers [lmap pin $reached {
+            if {[lindex $pin 2] ne "output"} continue
+            string cat [lindex $pin 1] " of " [lindex $pin 0]
+        }]
+        set loads [lsearch -all -index 2 -exact $reached input]
+        set kind internal
+        if {[dict exists $kinds $net]} {
+            set kind [dict get $kinds $net]
+        }
+        switch $kind {
+            input {
+                if {[llength $drivers]} {
+                    error "$path: input $net is driven by [lindex $drivers 0]"
+                }
+            }
+            output {
+                if {![llength $drivers]} {
+                    error "$path: output $net is not driven"
+                }
+            }
+            internal {
+                set where [lindex $reached 0 3]
+                if {![llength $drivers]} {
+                    set first [lindex $reached 0]
+                    error "$path: $where: net $net is driven by no instance,\
+                        and reaches [lindex $first 1] of [lindex $first 0]"
+                }
+                if {![llength $loads]} {
+                    error "$path: $where: net $net reaches no input, only [lindex $drivers 0]"
+                }
+            }
+        }
+        if {[llength $drivers] > 1} {
+            error "$path: net $net is driven by [join $drivers { and }]"
+        }
+    }
 }
 
 proc views::header {cell comment} {
@@ -275,6 +466,10 @@ proc views::spice {cell} {
         set model [dict get $models [dict get $device type]]
         lappend lines [format "X%s %s %s w=%su l=%su ng=1" [dict get $device name] \
             [join [dict get $device nets]] $model [dict get $device w] [dict get $device l]]
+    }
+    foreach instance [dict get $cell instances] {
+        set nets [lmap port [dict get $instance ports] {dict get $instance connections $port}]
+        lappend lines "X[dict get $instance name] [join $nets] [dict get $instance cell]"
     }
     lappend lines ".ends [dict get $cell name]"
     return [join $lines \n]\n
@@ -326,11 +521,29 @@ proc views::delays {library name} {
 proc views::verilog {cell {delays {}} {liberty ""}} {
     set name [dict get $cell name]
     set signals [concat [dict get $cell outputs] [dict get $cell inputs]]
+    set instances [dict get $cell instances]
     set lines [list [views::header $cell //]]
     if {[llength $delays]} {
         lappend lines "// Path delays from [views::relative $liberty] at the table point named on each line."
+    } elseif {$liberty ne "" && [llength $instances]} {
+        lappend lines "// No specify block: [views::relative $liberty] holds no $name, so the delays are the instances' own."
     }
-    lappend lines "" "`timescale 1ns/10ps" "`celldefine"
+    lappend lines ""
+
+    # a macro reads its cells' models from their own views, which sit beside it
+    set used {}
+    foreach instance $instances {
+        if {[dict get $instance cell] ni $used} {
+            lappend used [dict get $instance cell]
+        }
+    }
+    foreach model $used {
+        lappend lines "`include \"$model.v\""
+    }
+    if {[llength $used]} {
+        lappend lines ""
+    }
+    lappend lines "`timescale 1ns/10ps" "`celldefine"
     lappend lines "module $name ([join $signals {, }]);"
     if {[llength [dict get $cell outputs]]} {
         lappend lines "  output [join [dict get $cell outputs] {, }];"
@@ -340,6 +553,28 @@ proc views::verilog {cell {delays {}} {liberty ""}} {
     }
     dict for {pin expression} [dict get $cell functions] {
         lappend lines "  assign $pin = [string map {! ~} $expression];"
+    }
+
+    # instances by named ports, leaving out the supplies as the cells' models do
+    set wires {}
+    foreach instance $instances {
+        dict for {port net} [dict get $instance connections] {
+            if {$net ni $signals && $net ni $wires && [dict get $instance kinds $port] in {input output}} {
+                lappend wires $net
+            }
+        }
+    }
+    if {[llength $wires]} {
+        lappend lines "  wire [join [lsort -dictionary $wires] {, }];"
+    }
+    foreach instance $instances {
+        set connections {}
+        foreach port [dict get $instance ports] {
+            if {[dict get $instance kinds $port] in {input output}} {
+                lappend connections ".$port\([dict get $instance connections $port]\)"
+            }
+        }
+        lappend lines "  [dict get $instance cell] [dict get $instance name] ([join $connections {, }]);"
     }
     if {[llength $delays]} {
         lappend lines "  specify"
@@ -393,7 +628,12 @@ proc views::main {arguments} {
         set cell [views::read_cell $path]
         set name [dict get $cell name]
         set delays {}
-        if {$library ne "" && [llength [dict get $cell outputs]]} {
+        set macro [expr {[llength [dict get $cell instances]] > 0}]
+
+        # a macro that the Liberty does not hold yet keeps its instances' delays
+        set uncharacterised [expr {$macro && $library ne ""
+            && ![llength [libread::children $library cell $name]]}]
+        if {$library ne "" && [llength [dict get $cell outputs]] && !$uncharacterised} {
             set delays [views::delays $library $name]
             if {![llength $delays]} {
                 error "$liberty: no timing arc of $name"
@@ -401,7 +641,11 @@ proc views::main {arguments} {
         }
         views::write [file join $out spice $name.spice] [views::spice $cell]
         views::write [file join $out verilog $name.v] [views::verilog $cell $delays $liberty]
-        puts "views: $name ([llength [dict get $cell devices]] devices)"
+        if {$macro} {
+            puts "views: $name ([llength [dict get $cell instances]] instances)"
+        } else {
+            puts "views: $name ([llength [dict get $cell devices]] devices)"
+        }
     }
 }
 

@@ -17,7 +17,7 @@ set scratch [file join build tests generator]
 source [file join $root gen cells.tcl]
 set gates [cells::sabl signoff/fisbox.toml]
 set logic [cells::gates signoff/fisbox.toml]
-set fillers [lmap cell [cells::list_of signoff/fisbox.toml] {
+set fillers [lmap cell [cells::leaves signoff/fisbox.toml] {
     if {$cell in $logic} continue
     set cell
 }]

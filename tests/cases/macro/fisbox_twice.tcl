@@ -1,0 +1,12 @@
+# instance name given twice
+kit ihp-sg13g2
+cell fisbox_twice "case: instance name given twice"
+ports Z A VDD VSS
+
+input A
+output Z
+supply VDD
+ground VSS
+
+instance U1 fisbox_clkbuf_4 {X MID A A VDD VDD VSS VSS}
+instance U1 fisbox_clkbuf_4 {X Z A MID VDD VDD VSS VSS}

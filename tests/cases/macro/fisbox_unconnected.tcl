@@ -1,0 +1,12 @@
+# cell port left unconnected
+kit ihp-sg13g2
+cell fisbox_unconnected "case: cell port left unconnected"
+ports Z A VDD VSS
+
+input A
+output Z
+supply VDD
+ground VSS
+
+instance U1 fisbox_clkbuf_4 {X MID A A VDD VDD VSS VSS}
+instance U2 fisbox_clkbuf_4 {X Z A MID VDD VDD}
