@@ -11,7 +11,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set cases [file join tests cases char_hand]
 set scratch [file normalize [file join build tests char_hand]]
-set netlist [file join $cases fisbox_and2_1.spice]
+set netlist [file join $scratch extracted fisbox_and2_1.spice]
+
+# Extract the AND of the committed layout; its figures below are of layout
+# commit 52337f2, which the AND still has
+file mkdir [file join $scratch extracted]
+if {[catch {exec signoff extract signoff/fisbox.toml fisbox_and2_1 --out [file join $scratch extract_log] \
+        --to [file join $scratch extracted] 2>@1} message]} {
+    puts "    signoff extract failed: $message"
+}
 set liberty [file join $cases fisbox_tt_and2.lib]
 
 source [file join $root benches char_hand.tcl]
