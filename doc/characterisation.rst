@@ -118,19 +118,19 @@ held high, which reads about 5 % over the Liberty's. Tap and fill carry their
 area only, because their only pins are the supplies, which this Liberty does
 not list, like the kit's.
 
-The characterisation of the inputs of commit 6d7b190 took these core seconds
+The characterisation of the inputs of commit 93ea673 took these core seconds
 (``core_s`` in the reports, the sum of every ngspice process's user and system
 time), with 8 workers:
 
 ======  ====  ==========  ===============
 Corner  Jobs  Core (s)    Wall, 8 workers
 ======  ====  ==========  ===============
-tt      25    537.4       110.4 s
-ss      25    566.4       113.5 s
+tt      25    469.0       88.8 s
+ss      25    486.3       101.9 s
 ======  ====  ==========  ===============
 
-The wall times are longer than 8 workers would need alone, because the sizing
-bench ran beside them. Each report also holds each gate's supply charge per
+The wall times are longer than 8 workers would need alone, because other
+simulations ran beside them. Each report also holds each gate's supply charge per
 cycle in its four legal input states, which the cell's datasheet lists. This
 charge counts VDD alone, with the inputs returning to zero, so it is not the
 figure of the gate charge rows of the specification (:doc:`charge`).

@@ -4,8 +4,10 @@ Macro floorplan budget
 The macro ``fisbox_sbox4`` is built from four slices, one for each output bit.
 A slice is one CoreSite row: the AND, a tap and the XOR, abutted, and in one
 slice also the clock driver. This page budgets the macro from the drawn gates,
-before the macro itself is drawn. The macro is not drawn yet, so every figure
-below is a budget and not a measurement.
+before the macro itself was drawn, so every figure below is a budget and not a
+measurement. The drawn macro (see :doc:`macro`) keeps the form chosen here but
+puts a VSS line between the two rails of every pair and adds a clock channel
+above and below the slices, and it is 2411 um\ :sup:`2`.
 
 Cell widths
 -----------

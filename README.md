@@ -21,9 +21,9 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 
 ## Budget
 
-Measured core time of the stages that `make test` runs. The characterisation figures are the `core_s` lines of `char/results_tt.txt` and `char/results_ss.txt` (`make views`, inputs of commit 6d7b190, 8 workers); they sum the user and system time of every ngspice process.
+Measured core time of the stages that `make test` runs. The characterisation figures are the `core_s` lines of `char/results_tt.txt` and `char/results_ss.txt` (`make views`, inputs of commit 93ea673, 8 workers); they sum the user and system time of every ngspice process.
 
 | stage | core-minutes | run |
 |---|---|---|
-| characterisation at tt, 25 ngspice jobs | 9.0 | `make views`, commit 6d7b190 |
-| characterisation at ss, 25 ngspice jobs | 9.4 | `make views`, commit 6d7b190 |
+| characterisation at tt, 25 ngspice jobs | 7.8 | `make views`, commit 93ea673 |
+| characterisation at ss, 25 ngspice jobs | 8.1 | `make views`, commit 93ea673 |
