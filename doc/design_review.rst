@@ -488,12 +488,12 @@ that the table quotes from them are marked as the reviewer's.
        deck with an 8-site ``sg13g2_buf_4`` and 12 fF of CLK wire gave a
        0.118 ns CLK slew at ss against 0.076 ns.
      - low
-     - Not fixed yet. The clock driver ``fisbox_clkbuf_4`` is now drawn,
-       10 sites wide, with a 0.205 ns rise and a 0.209 ns fall on 16 CLK
-       pins at ss (see the clock driver page), but the sizing bench still
-       clocks the gates from ``sg13g2_buf_8``, and the evaluation time is
-       to be measured again with the drawn driver.
-     - ``review:clock_driver_slew`` in ``signoff/pending``.
+     - Measured again with the drawn driver ``fisbox_clkbuf_4`` (10 sites,
+       0.136 ns CLK slew on the 12 pins at ss): the eight gates take
+       1.979 ns at ss and 1.195 ns at tt, 29 and 18 ps more than with
+       ``sg13g2_buf_8``.
+     - ``make sizing-driver``, ``results_driver.txt`` and
+       ``results_driver_tt.txt`` of the sizing bench.
 
 Checked by the reviewer's decks and not a fault: the AND's gate charge row at
 ss and tt, a late falling input (600 ps), port ``x3`` 100 ps late (a charge

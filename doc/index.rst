@@ -14,6 +14,7 @@ at tt and ss and the XOR does not yet (1.9 % at ss), see :doc:`charge`.
 
    sizing
    clkbuf
+   macro
    characterisation
    characterisation_checks
    cells/index
@@ -53,13 +54,15 @@ Cell                 Q while CLK is high       Q_N while CLK is high            
 ``fisbox_clkbuf_4``  ``X = A`` (clock driver)  no ``Q_N``                         4.80   4
 ``fisbox_tap_1``     NWell tie to VDD          substrate tie to VSS               0.96   0
 ``fisbox_fill_1``    rails and NWell only      no device                          0.48   0
+``fisbox_sbox4``     PRIDE Sbox-4 of (1)       macro, pairs X0..X3 to Y0..Y3      42.42  148
 ===================  ========================  =================================  =====  ===
 
 Widths are in um; every cell is 3.78 um high on the kit's CoreSite. The gates
 are tapless: place ``fisbox_tap_1`` so that no active area is more than 20 um
 from it (SG13G2 layout rules, rules LU.a and LU.b). The clock driver
-``fisbox_clkbuf_4`` has a page of its own (:doc:`clkbuf`). The macro
-``fisbox_sbox4`` and the release 2 cells are not built yet.
+``fisbox_clkbuf_4`` has a page of its own (:doc:`clkbuf`), and so has the
+macro ``fisbox_sbox4`` (:doc:`macro`), which is 56.84 um high and no row
+cell. The release 2 cells are not built yet.
 
 Pins use the kit's names. The Liberty and Verilog functions are written in the
 physical pins and include the clock, for example ``Q = CLK & A & B``.

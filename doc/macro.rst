@@ -1,0 +1,156 @@
+Sbox-4 macro
+============
+
+``fisbox_sbox4`` is the PRIDE Sbox-4 of equation (1) of the reference study,
+built from eight SABL gates of the library and one clock driver. Its inputs
+``X0`` to ``X3`` and outputs ``Y0`` to ``Y3`` are dual-rail pairs that return
+to zero, and ``CLK`` clocks every gate through the macro's own
+``fisbox_clkbuf_4``.
+
+===================  =========  ===================================================
+Pin                  Direction  Place
+===================  =========  ===================================================
+``X0`` .. ``X3``     input      Metal2, top edge, with their ``_N`` rails
+``Y0``, ``Y2``,      output     Metal2, right edge, with their ``_N`` rails
+``Y3``
+``Y1``               output     Metal2, left edge, with ``Y1_N``
+``CLK``              input      Metal2, bottom edge
+``VDD``, ``VSS``     supply     Metal2 lines over the whole height at the left edge
+===================  =========  ===================================================
+
+The pins on the top and bottom edges sit on the platform's vertical Metal2
+tracks (x a multiple of 0.42 um from the macro's origin), and those on the
+side edges reach a horizontal Metal2 track (y a multiple of 0.42 um), so
+they line up with the block's tracks when the macro is placed on that grid.
+
+Circuit
+-------
+
+The description ``cells/fisbox_sbox4.tcl`` holds one instance for each gate of
+equation (1):
+
+==========  ===================  =======  =================
+Instance    Cell                 A        B
+==========  ===================  =======  =================
+``UT1``     ``fisbox_and2_1``    ``X3``   ``X2``
+``UT2``     ``fisbox_and2_1``    ``X2``   ``X1``
+``UY3``     ``fisbox_xor2_1``    ``X1``   ``T1``
+``UY2``     ``fisbox_xor2_1``    ``X0``   ``T2``
+``UT3``     ``fisbox_and2_1``    ``Y3``   ``Y2``
+``UY1``     ``fisbox_xor2_1``    ``X3``   ``T3``
+``UT4``     ``fisbox_and2_1``    ``Y2``   ``Y1``
+``UY0``     ``fisbox_xor2_1``    ``X2``   ``T4``
+``UCLK``    ``fisbox_clkbuf_4``  ``CLK``  (its ``X`` is ``CLKI``)
+==========  ===================  =======  =================
+
+``gen/views.tcl`` writes the hierarchical schematic and a structural Verilog
+model from it. The model includes the cells' own models, so its outputs carry
+completion: an output pair stays low until every pair that it depends on has
+arrived. ``signoff run`` checks the model against the extracted macro with 80
+vectors of its own (``vectors`` of the macro's entry in
+``signoff/fisbox.toml``): the 16 inputs, each after a precharge with every rail
+low, with one pair arriving before the others.
+
+Layout
+------
+
+``layout/fisbox_sbox4.tcl`` places the cells and draws every wire at explicit
+coordinates, and writes ``layout/fisbox_sbox4.mag``. The macro is a stack of
+four slices and five channels, from the bottom:
+
+=======  ===========  ========================================================
+Part     Height (um)  Contents
+=======  ===========  ========================================================
+C4       2.20         clock ``CLKI`` to the CLK pins of slice y0
+y0       3.78         ``UT4``, tap, ``UY0``, the clock driver
+C3       12.76        ``T4``, ``Y0``, ``X2``, ``Y1``, ``Y2``, ``T3``
+y1       3.78         flipped: ``UY1``, tap, ``UT3``, fill
+C2       11.80        ``Y3``, ``X3``, ``CLKI``, ``X2``, ``X0``, ``Y2``
+y2       3.78         ``UT2``, tap, ``UY2``, fill
+C1       12.76        ``T2``, ``X1``, ``X2``, ``X3``, ``T1``, ``Y3``
+y3       3.78         flipped: ``UT1``, tap, ``UY3``, fill
+C0       2.20         clock ``CLKI`` to the CLK pins of slice y3
+=======  ===========  ========================================================
+
+A slice is one CoreSite row of abutted cells, its AND and XOR on either side
+of a tap, so that no device is farther than 12 um from a tie. Slices y3 and y1
+are flipped, so that the B pins of every gate, which a gate offers on its VDD
+side only, face C1 or C3. Slice y1 puts its XOR on the left and its AND on the
+right, under the XORs that drive the AND, which shortens ``Y3``, ``Y2`` and
+``Y1``.
+
+Every pair between gates runs on Metal1 tracks in a channel, at the platform's
+0.48 um pitch, and on Metal2 lines at 0.42 um in two columns, the inputs' on
+the left and the outputs' and the clock's on the right. The two rails of a
+pair are never side by side: a VSS line runs between them and between
+neighbouring pairs, so each rail sees VSS on both sides. Metal2 reaches each
+gate pin straight from the channel, with a Via1 on the pin's Metal1 bar or
+onto the B and B_N Metal2 lines of the gate. The clock comes to every gate
+from its VSS side (C4, C2, C0) and to both of its CLK bars, because on the VDD
+side the CLK bar lies between the A and B_N pins and coupled to one rail of
+each pair. ``layout/fisbox_sbox4.tcl`` extends the shorter rail of every pair
+along its own track until both rails have the same length of wire.
+
+Metal3 and above hold nothing, so a block can route over the macro.
+
+``signoff run`` passes drc, lvs (148 devices, 19 ports), pex, lef and original
+for the macro, and logic at tt and ss. ``signoff/pending`` lists what is open:
+the macro's Liberty, its evaluation time and its area.
+
+Rail balance
+------------
+
+``tclsh benches/rails.tcl`` on the extracted macro (``signoff extract`` of the
+layout of commit 93ea673) gives, for each pair, the difference of its two
+rails' capacitance and the largest difference of their coupling to any one
+other net. The worst pairs are these:
+
+=======  ===========  ==============  =========================
+Pair     Rail (fF)    Delta (fF)      Coupling delta (fF)
+=======  ===========  ==============  =========================
+``X2``   37.6         0.05            0.32 (to ``X3``)
+``T2``   7.0          0.35            0.64 (to ``VSS``)
+``T3``   7.6          0.47            0.30 (to ``VSS``)
+``T4``   7.1          0.24            0.69 (to ``VSS``)
+``Y1``   9.3          0.18            0.42 (to ``VSS``)
+``Y2``   24.9         0.00            0.26 (to ``Y1_N``)
+=======  ===========  ==============  =========================
+
+Equal wire lengths do not give equal capacitance, because the rails mix
+Metal1 and Metal2 differently near the pins, and the extension that evens the
+lengths runs between VSS lines on one rail only. The rail and coupling rows of the specification (0.2 fF) stay open until
+the rails bench runs on the macro in the sign-off.
+
+Evaluation time
+---------------
+
+``make timing`` runs ``benches/timing.tcl`` on the extracted macro at tt and
+ss and keeps the report in ``benches/timing_results.txt``. The X pairs come
+from extracted ANDs clocked on the same clock, through a ``fisbox_clkbuf_4``
+of their own, and every Y rail carries the A pin of an extracted AND. CLK is
+4 ns high and 2 ns low.
+
+With the inputs of commit 93ea673 the macro evaluates in 2.278 ns at ss and
+in 1.389 ns at tt, the worst of the 16 inputs being input 0, and no losing
+rail passes 0.046 V. The inputs differ by 50 ps at most. This is over the
+1.6 ns of the evaluation row, and over the 1.95 ns of the eight gates on the
+sizing bench (see :doc:`sizing`), whose rails carried 7 fF of wire: here
+``Y2`` and ``Y3`` carry 25 and 22 fF, because they run from one slice to the
+next over the full width of the gates and out to their pins. The macro meets
+a 5.8 ns clock with 2.9 ns high (2.278 x 1.25 = 2.85 ns).
+
+The first drawn form had the two rails of each pair side by side. There 40 %
+of each output rail's capacitance coupled to its partner, and a losing rail
+reached 0.124 V at ss (more than 10 % of VDD), so the bench refused the run.
+The VSS line between the rails holds the losing rails under 0.05 V.
+
+Area
+----
+
+The macro is 42.42 by 56.84 um, 2411 um\ :sup:`2`. The floorplan budget (see
+:doc:`floorplan`) was about 1632 um\ :sup:`2` with the two rails of each pair
+side by side, and the area goal of the specification is 1240 um\ :sup:`2`.
+The VSS lines between the rails add about 22 % to the channels and the
+columns, and the clock channels C0 and C4 add 187 um\ :sup:`2`. The same
+S-box built from kit cells, four ``sg13g2_xor2_1`` and four ``sg13g2_and2_1``,
+holds 94 um\ :sup:`2` of cells.
