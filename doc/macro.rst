@@ -139,10 +139,12 @@ sizing bench (see :doc:`sizing`), whose rails carried 7 fF of wire: here
 next over the full width of the gates and out to their pins. The macro meets
 a 5.8 ns clock with 2.9 ns high (2.278 x 1.25 = 2.85 ns).
 
-The first drawn form had the two rails of each pair side by side. There 40 %
-of each output rail's capacitance coupled to its partner, and a losing rail
-reached 0.124 V at ss (more than 10 % of VDD), so the bench refused the run.
-The VSS line between the rails holds the losing rails under 0.05 V.
+The first drawn form, which was not committed, had the two rails of each
+pair side by side. There 40 % of each output rail's capacitance coupled to its
+partner (``benches/rails.tcl`` on its extraction), and ``tclsh
+benches/timing.tcl -corner ss`` on the same netlist refused the run, because a
+losing rail reached 0.124 V, more than 10 % of VDD. The VSS line between the
+rails holds the losing rails under 0.05 V.
 
 Area
 ----
