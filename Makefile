@@ -25,7 +25,7 @@ endef
 CORNERS := tt ss
 TYPICAL := lib/fisbox_tt_1p20V_25C.lib
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
-CHAR_INPUTS := char benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
+CHAR_INPUTS := $(wildcard char/*.tcl) benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
 
 .PHONY: all layouts build char views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing char-hand review tracks test unit signoff check-kit clean
 

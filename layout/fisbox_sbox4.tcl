@@ -270,8 +270,8 @@ proc sbox::line {column name} {
     error "no $column column line $name"
 }
 
-# Output pin at the right edge on a track: its Via1 and a Metal2 pin that
-# reaches the nearest Metal2 track of the platform
+# Output pin at the right or left edge on a track: its Via1 and a Metal2 pin
+# over the nearest Metal3 track of the platform
 proc sbox::edge_pin {rail y side} {
     variable macro_width
     variable line_pitch
@@ -280,10 +280,11 @@ proc sbox::edge_pin {rail y side} {
     set outer [expr {$side eq "E" ? $macro_width : 0.0}]
     set inner [expr {$side eq "E" ? $macro_width - 0.30 : 0.30}]
     pin_via $x $y
-    set grid [expr {$line_pitch * round($y / $line_pitch)}]
-    # tall enough for the Metal2 minimum area of 0.144 um2
-    set low [expr {min($y - 0.25, $grid - 0.10)}]
-    set high [expr {max($y + 0.25, $grid + 0.10)}]
+    # a router reaches a side pin on a horizontal Metal3 track (0.48 um), and
+    # the pin is tall enough for the Metal2 minimum area of 0.144 um2
+    set grid [expr {0.48 * round($y / 0.48)}]
+    set low [expr {min($y - 0.25, $grid - 0.20)}]
+    set high [expr {max($y + 0.25, $grid + 0.20)}]
     rect metal2 $inner $low $outer $high
     dict set edge_pins $rail [list [expr {min($inner, $outer)}] $low [expr {max($inner, $outer)}] $high]
     return $x

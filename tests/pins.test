@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require tcltest 2.5
+package require fileutil
 namespace import ::tcltest::*
 configure -verbose bps
 configure {*}$argv
@@ -46,8 +47,12 @@ test pins-4.4 {the command line fails without a file} -body {
     set output
 } -match glob -result "*usage:*"
 
-# The committed cells
+# The committed row cells; a block's pins are Metal2 at its edges
+# (tests/lefblock.test)
 foreach path [lsort [glob lef/*.lef]] {
+    if {[regexp {CLASS BLOCK} [fileutil::cat $path]]} {
+        continue
+    }
     test pins-5.[file rootname [file tail $path]] "$path has a spot on every signal pin" -body {
         pinspots::check $path
     } -result {}
