@@ -511,3 +511,91 @@ difference (``Q`` and ``Q_N`` to ``OUT``) from 0.191 to 0.208 fF, over the
 joined above the PMOS, which gives 0.1995 fF. Of row 13's leftovers, the LEF
 pins no longer hold poly shapes (the view generator moves them to OBS), while
 the Metal2 inside the gates is unchanged.
+
+Review of the drawn macro
+-------------------------
+
+Rows 24 and 25 are cases that the benches showed while the macro was drawn.
+Rows 26 to 30 come from a reviewer who had no part in the macro, was given the
+requirements and the macro's page, layout script and timing bench, and worked
+cases on the extracted macro at ss, at start-up and in a routed block. The
+reviewer's decks and the routed block were not committed; the table marks
+their figures as the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 24
+     - With the two rails of every pair side by side, 40 % of each output
+       rail's capacitance coupled to its partner, and a losing rail reached
+       0.124 V at ss, over 10 % of VDD (the timing bench on the extraction
+       of that form, which was not committed).
+     - high
+     - A VSS line runs between the two rails of every pair, in the channels
+       and in the columns. The losing rails stay under 0.046 V.
+     - ``low_rail_v`` of ``make timing``; the 10 % rule refuses a run.
+   * - 25
+     - On a gate's VDD side the CLK bar lies between the A and B_N pins, and
+       the clock's Metal2 beside ``B_N`` coupled to one rail of the pairs:
+       1.49 fF of coupling difference of ``Y1`` to ``CLKI``.
+     - high
+     - The clock reaches every gate from its VSS side, on both CLK bars, with
+       its own channels above and below the slices. The largest coupling
+       difference to ``CLKI`` is now 0.19 fF (``X0``).
+     - ``benches/rails.tcl`` on the extracted macro (the macro page); the
+       rail rows of the specification, open.
+   * - 26
+     - The LEF view gave each signal pin its whole net. In the reviewer's
+       routed block 14 of the 16 pairs' pins were reached inside the macro,
+       one rail of a pair crossing the other's line and ``Y0_N`` running
+       4 um beside the CLK pin line.
+     - high
+     - The LEF view holds each signal pin as its piece within 0.42 um of the
+       edge and one obstruction on Metal1 and Metal2 inside.
+     - ``tests/lefblock.test``; the routed block of the macro, not built yet.
+   * - 27
+     - The side pins covered a Metal2 track of 0.42 um pitch, but a router
+       reaches a side pin on a horizontal Metal3 track (0.48 um); the pins of
+       ``Y3`` and ``Y3_N`` missed a Via2 on any Metal3 track by 0.01 um.
+     - low
+     - Each side pin covers the nearest Metal3 track with 0.2 um of Metal2
+       on each side.
+     - The layout script; the routed block, not built yet.
+   * - 28
+     - The page gave neither the clock period that the macro meets nor how
+       closely its ports must be aligned.
+     - medium
+     - The page gives 2.278 ns at ss and a 5.8 ns clock with 2.9 ns high
+       (the reviewer's run at that clock read 2.282 ns). The port alignment
+       waits for the charge bench, which applies each port pair 100 ps early
+       and late; the reviewer's runs with ideal sources read a charge spread
+       of 0.37 to 0.52 % there.
+     - ``make timing``; ``bench:charge`` in ``signoff/pending``.
+   * - 29
+     - The page's rail balance table held only the largest figures.
+     - low
+     - The table lists every pair.
+     - The macro page.
+   * - 30
+     - The page called the supply pins the lines at the left edge, while the
+       LEF gave VDD and VSS every line of both columns.
+     - low
+     - The LEF's supply pins are the two lines at the left edge, and the page
+       says so.
+     - ``tests/lefblock.test`` and the LEF view.
+
+Checked by the reviewer and not a fault: the charge spread of the macro over
+the 16 inputs at ss with ideal input sources (0.40 % with the ports together,
+0.37 to 0.52 % with each pair 100 ps early or late, 0.12 % standard deviation),
+the clock skew between the slices (1 to 3 ps by hand), start-up with CLK low
+or high (the first evaluation within 0.45 % of the steady one), the IR drop
+(about 4 mV at the peak current of 0.42 mA), the current density of the
+Metal2 lines and vias, the antenna ratio of the input pins (about 40), and the
+rails that feed two gates in different channels. The reviewer did not extract
+the routed block or run RC extraction.

@@ -15,13 +15,24 @@ Pin                  Direction  Place
 ``Y3``
 ``Y1``               output     Metal2, left edge, with ``Y1_N``
 ``CLK``              input      Metal2, bottom edge
-``VDD``, ``VSS``     supply     Metal2 lines over the whole height at the left edge
+``VDD``, ``VSS``     supply     Metal2 lines over the whole height near the left
+                                edge
 ===================  =========  ===================================================
 
 The pins on the top and bottom edges sit on the platform's vertical Metal2
-tracks (x a multiple of 0.42 um from the macro's origin), and those on the
-side edges reach a horizontal Metal2 track (y a multiple of 0.42 um), so
-they line up with the block's tracks when the macro is placed on that grid.
+tracks (x a multiple of 0.42 um from the macro's origin), and each pin on a
+side edge covers a horizontal Metal3 track (y a multiple of 0.48 um) with room
+for a Via2, so the pins line up with the block's tracks when the macro is
+placed on both grids.
+
+The LEF view (``lef/fisbox_sbox4.lef``, CLASS BLOCK) holds each signal pin as
+its Metal2 piece within 0.42 um of the edge, and everything else on Metal1
+and Metal2 as one obstruction, so that a router reaches every pin at the edge
+and never lands on a line or track inside (``layout/views.tcl`` writes it with
+Magic's ``lef write -hide`` and ``layout/lefblock.tcl`` cuts the pins). The
+supply pins are the two Metal2 lines at x = 1.26 and 1.68 um. The VDD and VSS
+lines of both columns join them through the slices' rails, but only those two
+are pins.
 
 Circuit
 -------
@@ -101,19 +112,25 @@ Rail balance
 ------------
 
 ``tclsh benches/rails.tcl`` on the extracted macro (``signoff extract`` of the
-layout of commit 93ea673) gives, for each pair, the difference of its two
-rails' capacitance and the largest difference of their coupling to any one
-other net. The worst pairs are these:
+layout of commit c60b1d1) gives, for each pair, the rail's capacitance, the
+difference of its two rails' capacitance and the largest difference of their
+coupling to any one other net:
 
 =======  ===========  ==============  =========================
 Pair     Rail (fF)    Delta (fF)      Coupling delta (fF)
 =======  ===========  ==============  =========================
+``X0``   20.4         0.14            0.19 (to ``CLKI``)
+``X1``   18.4         0.20            0.20 (to ``VSS``)
 ``X2``   37.6         0.05            0.32 (to ``X3``)
+``X3``   23.5         0.09            0.27 (to ``X2_N``)
+``T1``   7.8          0.29            0.22 (to ``X3``)
 ``T2``   7.0          0.35            0.64 (to ``VSS``)
 ``T3``   7.6          0.47            0.30 (to ``VSS``)
 ``T4``   7.1          0.24            0.69 (to ``VSS``)
-``Y1``   9.3          0.18            0.42 (to ``VSS``)
+``Y0``   5.5          0.19            0.22 (to ``OUT_N`` of ``UY0``)
+``Y1``   9.3          0.19            0.42 (to ``VSS``)
 ``Y2``   24.9         0.00            0.26 (to ``Y1_N``)
+``Y3``   21.9         0.03            0.22 (to ``OUT_N`` of ``UY3``)
 =======  ===========  ==============  =========================
 
 Equal wire lengths do not give equal capacitance, because the rails mix
@@ -130,7 +147,7 @@ from extracted ANDs clocked on the same clock, through a ``fisbox_clkbuf_4``
 of their own, and every Y rail carries the A pin of an extracted AND. CLK is
 4 ns high and 2 ns low.
 
-With the inputs of commit 93ea673 the macro evaluates in 2.278 ns at ss and
+With the inputs of commit c60b1d1 the macro evaluates in 2.278 ns at ss and
 in 1.389 ns at tt, the worst of the 16 inputs being input 0, and no losing
 rail passes 0.046 V. The inputs differ by 50 ps at most. This is over the
 1.6 ns of the evaluation row, and over the 1.95 ns of the eight gates on the
@@ -138,6 +155,12 @@ sizing bench (see :doc:`sizing`), whose rails carried 7 fF of wire: here
 ``Y2`` and ``Y3`` carry 25 and 22 fF, because they run from one slice to the
 next over the full width of the gates and out to their pins. The macro meets
 a 5.8 ns clock with 2.9 ns high (2.278 x 1.25 = 2.85 ns).
+
+The inputs in these runs arrive together. How closely the ports must be
+aligned is for the charge bench to state, which applies each port pair 100 ps
+early and late and is not built yet. Until then the ports should arrive
+together: a single AND spreads 2.23 % in charge at ss with its A pair 200 ps
+late (the gate charge bench, see :doc:`charge`).
 
 The first drawn form, which was not committed, had the two rails of each
 pair side by side. There 40 % of each output rail's capacitance coupled to its

@@ -27,3 +27,5 @@ Measured core time of the stages that `make test` runs. The characterisation fig
 |---|---|---|
 | characterisation at tt, 25 ngspice jobs | 7.8 | `make views`, commit 93ea673 |
 | characterisation at ss, 25 ngspice jobs | 8.1 | `make views`, commit 93ea673 |
+| macro timing bench at tt and ss, one ngspice run each | 8.2 | `make timing`, commit c60b1d1 (227 and 267 s of ngspice) |
+| macro characterisation at tt and ss | not built | estimated at about 4 core-hours a corner from the timing bench's speed; the open item `char:fisbox_sbox4` of `signoff/pending` |
