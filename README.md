@@ -29,3 +29,5 @@ Measured core time of the stages that `make test` runs. The characterisation fig
 | characterisation at ss, 25 ngspice jobs | 8.1 | `make views`, commit 93ea673 |
 | macro timing bench at tt and ss, one ngspice run each | 8.2 | `make timing`, commit c60b1d1 (227 and 267 s of ngspice) |
 | macro characterisation at tt and ss | not built | estimated at about 4 core-hours a corner from the timing bench's speed; the open item `char:fisbox_sbox4` of `signoff/pending` |
+
+`.ci/run` on a clean clone of commit 32f6296, pinned to two cores (`taskset -c 0,1`), took 2517 s (42 minutes): about 520 s to build the views and characterise (248 s of ngspice at tt and 277 s at ss), 1337 s for the 673 unit tests, and about 660 s for `signoff run`, which simulates the macro's timing bench and the gates' charge benches at both corners.
