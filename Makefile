@@ -25,9 +25,9 @@ endef
 CORNERS := tt ss
 TYPICAL := lib/fisbox_tt_1p20V_25C.lib
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
-CHAR_INPUTS := $(wildcard char/*.tcl) benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
+CHAR_INPUTS := $(filter-out char/macro.tcl,$(wildcard char/*.tcl)) benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
 
-.PHONY: all layouts build char views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing char-hand review tracks test unit signoff check-kit clean
+.PHONY: all layouts build char char-macro views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing char-hand review tracks test unit signoff check-kit clean
 
 all: layouts views datasheets char-hand sizing rails clkbuf
 
@@ -60,6 +60,25 @@ char: check-kit
 	for corner in $(CORNERS); do \
 		{ echo "# tclsh char/char.tcl -corner $$corner -libdir build/lib CELLS, inputs at $(call revision,$(CHAR_INPUTS))"; \
 		  tclsh char/char.tcl -corner $$corner -libdir build/lib $(LEAVES); } > build/char_$$corner.txt || exit 1; \
+	done
+
+# Liberty of every macro at tt and ss into lib/macro, from the netlist of
+# signoff extract, with each corner's report in char/results_MACRO_CORNER.txt.
+# It takes about an hour of one core a corner, so build leaves it out.
+MACRO_CHAR_INPUTS := char/macro.tcl $(CHAR_INPUTS) cells layout
+
+char-macro: check-kit
+	signoff extract $(CONFIG) $(MACROS)
+	mkdir -p build/lib/macro lib/macro
+	for macro in $(MACROS); do \
+		for corner in $(CORNERS); do \
+			{ echo "# tclsh char/macro.tcl -corner $$corner -libdir build/lib/macro $$macro, inputs at $(call revision,$(MACRO_CHAR_INPUTS))"; \
+			  tclsh char/macro.tcl -corner $$corner -libdir build/lib/macro $$macro; } > build/char_$${macro}_$$corner.txt || exit 1; \
+		done; \
+	done
+	cp build/lib/macro/*.lib lib/macro/
+	for macro in $(MACROS); do \
+		for corner in $(CORNERS); do cp build/char_$${macro}_$$corner.txt char/results_$${macro}_$$corner.txt || exit 1; done; \
 	done
 
 # Refresh the committed views from build/

@@ -47,13 +47,14 @@ proc char::progress {text} {
     flush stderr
 }
 
-# A table's indices, each within the range that the characteriser accepts
-proc char::check_indices {name slews loads} {
+# A table's indices, count of each, within the range that the characteriser
+# accepts
+proc char::check_indices {name slews loads {count 5}} {
     variable slew_range
     variable load_range
     foreach {kind values range unit} [list slew $slews $slew_range ns load $loads $load_range pF] {
-        if {[llength $values] != 5} {
-            error "$name: [llength $values] ${kind}s, a table takes 5"
+        if {[llength $values] != $count} {
+            error "$name: [llength $values] ${kind}s, a table takes $count"
         }
         lassign $range low high
         set last -1

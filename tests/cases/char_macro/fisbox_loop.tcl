@@ -1,0 +1,10 @@
+# test case: two AND gates each read the other's output
+kit ihp-sg13g2
+cell fisbox_loop "a loop of two instances"
+ports Y Y_N A A_N CLK VDD VSS
+input A A_N CLK
+output Y Y_N
+supply VDD
+ground VSS
+instance U1 fisbox_and2_1 {Q Y Q_N Y_N A A A_N A_N B T B_N T_N CLK CLK VDD VDD VSS VSS}
+instance U2 fisbox_and2_1 {Q T Q_N T_N A A A_N A_N B Y B_N Y_N CLK CLK VDD VDD VSS VSS}
