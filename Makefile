@@ -24,6 +24,8 @@ endef
 # Liberty at each corner and the typical one that the Verilog delays come from
 CORNERS := tt ss
 TYPICAL := lib/fisbox_tt_1p20V_25C.lib
+# each macro's own typical Liberty (make char-macro), for its Verilog delays
+MACRO_TYPICAL := $(wildcard lib/macro/*_tt_1p20V_25C.lib)
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
 CHAR_INPUTS := $(filter-out char/macro.tcl,$(wildcard char/*.tcl)) benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
 
@@ -47,7 +49,7 @@ layouts: check-kit
 # Generate the schematic, Verilog, GDS and LEF of every cell into build/,
 # the Verilog delays from the committed typical Liberty, then characterise
 build: check-kit
-	tclsh gen/views.tcl -out build -liberty $(TYPICAL) $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
+	tclsh gen/views.tcl -out build -liberty $(TYPICAL) $(addprefix -liberty ,$(MACRO_TYPICAL)) $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
 	CELLS="$(CELLS)" $(MAGIC) layout/views.tcl </dev/null
 	tclsh gen/library.tcl -out build $(addprefix -macro ,$(MACROS)) $(LEAVES)
 	$(MAKE) char
@@ -88,7 +90,7 @@ views: build
 	mkdir -p spice verilog lef lib
 	cp build/lib/*.lib lib/
 	for corner in $(CORNERS); do cp build/char_$$corner.txt char/results_$$corner.txt || exit 1; done
-	tclsh gen/views.tcl -out build -liberty $(TYPICAL) $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
+	tclsh gen/views.tcl -out build -liberty $(TYPICAL) $(addprefix -liberty ,$(MACRO_TYPICAL)) $(addprefix cells/,$(addsuffix .tcl,$(CELLS)))
 	tclsh gen/library.tcl -out build $(addprefix -macro ,$(MACROS)) $(LEAVES)
 	for cell in $(CELLS) fisbox; do \
 		cp build/spice/$$cell.spice spice/ && \
@@ -197,7 +199,11 @@ review: check-kit
 unit: check-kit
 	tclsh tests/all.tcl
 
+# The macro's own Liberty first (its liberty check only, see
+# signoff/fisbox_sbox4.toml), then the library's sign-off, whose verdict ends
+# the run
 signoff: build
+	signoff run signoff/fisbox_sbox4.toml --only liberty
 	signoff run $(CONFIG)
 
 test: build unit signoff

@@ -182,13 +182,15 @@ Views
 ==============  ============  ======================================================
 View            Folder        Made by
 ==============  ============  ======================================================
-description     ``cells/``    written by hand
+description     ``cells/``    source, not generated
 layout          ``layout/``   ``layout/CELL.tcl`` in Magic, committed as ``.mag``
 schematic       ``spice/``    ``gen/views.tcl`` from ``cells/``, never from layout
 Verilog         ``verilog/``  ``gen/views.tcl`` from ``cells/``, with path delays
                               from the typical Liberty
 LEF             ``lef/``      ``layout/views.tcl`` (Magic ``lef write``)
-Liberty         ``lib/``      ``char/char.tcl`` at tt and ss (:doc:`characterisation`)
+Liberty         ``lib/``      ``char/char.tcl`` at tt and ss (:doc:`characterisation`);
+                              the macro's in ``lib/macro/``, ``char/macro.tcl``
+                              (``make char-macro``, :doc:`macro`)
 GDS             ``build/``    ``layout/views.tcl``, never committed
 ==============  ============  ======================================================
 
@@ -197,8 +199,8 @@ library's cells instead of devices, one line for each gate of equation (1) and
 one for the clock driver, with every port of each cell connected by name. Its
 schematic is a subcircuit of ``X`` lines that call the cells' subcircuits, and
 its Verilog model is a structural module, so that completion and the clock
-come from the cells' own models. The model has no specify block until the
-typical Liberty holds the macro. In ``spice/fisbox.spice`` and
+come from the cells' own models. Its specify block comes from the macro's own
+typical Liberty, ``lib/macro/fisbox_sbox4_tt_1p20V_25C.lib`` (:doc:`macro`). In ``spice/fisbox.spice`` and
 ``verilog/fisbox.v`` the macro follows the row cells (``gen/library.tcl
 -macro fisbox_sbox4``), and ``lef/fisbox.lef`` holds the row cells only.
 

@@ -169,6 +169,75 @@ benches/timing.tcl -corner ss`` on the same netlist refused the run, because a
 losing rail reached 0.124 V, more than 10 % of VDD. The VSS line between the
 rails holds the losing rails under 0.05 V.
 
+Liberty
+-------
+
+The macro's Liberty is kept apart from the library's, in
+``lib/macro/fisbox_sbox4_tt_1p20V_25C.lib`` and
+``lib/macro/fisbox_sbox4_ss_1p08V_125C.lib``. ``make char-macro`` extracts
+the macro with ``signoff extract`` and runs ``char/macro.tcl`` at each corner;
+``make`` and ``make test`` do not, since a corner takes about an hour of one
+core.
+
+* **Functions.** Each output rail's function is composed from the functions
+  of the instances that drive it, by substitution, so it holds the clock and
+  completion of every gate on the way, as the structural Verilog does.
+* **Arcs.** 64 in all: ``CLK`` to each of the eight output rails, rise and
+  fall, and each input rail to each output rail that it can complete (rise
+  only, since an input rail rises while ``CLK`` is high and falls only after
+  ``CLK`` falls). The energy of a cycle is shared equally by the four output
+  rails that rise in it, as ``internal_power`` related to ``CLK``.
+* **Side states.** Every side state of every arc is simulated once at slew
+  0.2 ns and load 0.02 pF (80 runs, each measuring every output that it
+  raises); each arc then keeps its slowest side state at all nine points of
+  its 3 by 3 table (slews 0.05, 0.2 and 0.5 ns; loads 0.005, 0.02 and
+  0.06 pF). The note above each arc names its side state.
+* **Time step.** 5 ps, as for the gates. A coarser step would have been
+  allowed if one arc agreed with a 5 ps run within 1 %. Two trials at tt on
+  the netlist of commit 63921a9 (``tclsh char/macro.tcl -corner tt -step_ps
+  20`` and ``-step_ps 10``, the code of commit b575d2c) missed it on the arc
+  from ``CLK`` to ``Y0``: 9.95 % at 20 ps and 2.12 % at 10 ps, both on the
+  fastest rise slew (0.0525 ns at 0.005 pF). So the tables are at 5 ps.
+
+``make char-macro`` with the inputs of commit b575d2c, 8 workers
+(``char/results_fisbox_sbox4_tt.txt`` and ``_ss.txt``):
+
+======  ===========  ===============  ==================  ===========
+Corner  Sweep runs   Side states      Core time (s)       Wall (s)
+                     in the tables    sweep and tables,
+                                      then pins and
+                                      leakage
+======  ===========  ===============  ==================  ===========
+tt      80           44               3704.9 + 84.0       534.7
+ss      80           46               4551.8 + 114.0      627.2
+======  ===========  ===============  ==================  ===========
+
+That is 63.2 core-minutes at tt and 77.8 at ss.
+
+**Second computation.** ``benches/macro_sta.tcl`` times the timing bench's
+circuit (``benches/macro_sta.v``: the four driving ANDs, their clock driver,
+the macro and an AND's A pair on every output) in OpenSTA from the committed
+Liberty of the gates and of the macro, and sets the latest output rise after
+``CLK`` against ``eval_ns`` of ``benches/timing_results.txt``, which ngspice
+measured on the extracted circuit. It must lie within 0.95 to 1.2 times the
+bench, since each arc holds its slowest side state. With the Liberty of
+commit b575d2c's inputs: 1.4767 ns against 1.389 ns at tt (1.063) and
+2.4288 ns against 2.278 ns at ss (1.066), both on ``Y0_N``.
+``tests/macro_sta.test`` runs it at both corners.
+
+**Sign-off.** ``signoff/fisbox_sbox4.toml`` is a configuration of the macro
+alone with its own Liberty. ``make test`` runs its ``liberty`` check
+(``signoff run signoff/fisbox_sbox4.toml --only liberty``), which passes:
+OpenSTA and Yosys read both files, the pins, area and functions agree with
+the other views and every arc that the functions call for is present. Its
+``arcs`` check, which would simulate the tables again, is not run: see the
+row ``char:fisbox_sbox4:arcs`` of ``signoff/pending``.
+
+The macro's Verilog model now has a specify block from the typical Liberty,
+at 0.05 ns and 0.005 pF, beside its instances, whose models keep their own
+delays. Simulators differ in how they join a module's path delays with the
+delays inside it; VCS by default takes the longer of the two.
+
 Area
 ----
 

@@ -13,7 +13,7 @@ namespace eval views {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # the table point of each Liberty template whose delays go into the
     # Verilog specify block: input slew in ns and output load in pF
-    variable specify_points {delay_gate {0.1 0.01} delay_driver {0.1 0.1}}
+    variable specify_points {delay_gate {0.1 0.01} delay_driver {0.1 0.1} delay_macro {0.05 0.005}}
 }
 
 source [file join $views::root char libread.tcl]
@@ -525,6 +525,9 @@ proc views::verilog {cell {delays {}} {liberty ""}} {
     set lines [list [views::header $cell //]]
     if {[llength $delays]} {
         lappend lines "// Path delays from [views::relative $liberty] at the table point named on each line."
+        if {[llength $instances]} {
+            lappend lines "// The instances' models keep their own delays as well."
+        }
     } elseif {$liberty ne "" && [llength $instances]} {
         lappend lines "// No specify block: [views::relative $liberty] holds no $name, so the delays are the instances' own."
     }
@@ -601,19 +604,24 @@ proc views::write {path text} {
 
 proc views::main {arguments} {
     set out .
-    set liberty ""
+    set libertys {}
     while {[lindex $arguments 0] in {-out -liberty}} {
         if {[llength $arguments] < 2} {
             error "[lindex $arguments 0] needs a value"
         }
-        set [string range [lindex $arguments 0] 1 end] [lindex $arguments 1]
+        if {[lindex $arguments 0] eq "-out"} {
+            set out [lindex $arguments 1]
+        } else {
+            lappend libertys [lindex $arguments 1]
+        }
         set arguments [lrange $arguments 2 end]
     }
     if {![llength $arguments]} {
-        error "usage: tclsh gen/views.tcl ?-out DIR? ?-liberty TYPICAL.lib? cells/CELL.tcl ..."
+        error "usage: tclsh gen/views.tcl ?-out DIR? ?-liberty TYPICAL.lib ...? cells/CELL.tcl ..."
     }
-    set library ""
-    if {$liberty ne ""} {
+    # every typical Liberty, parsed: the library's and each macro's own
+    set libraries {}
+    foreach liberty $libertys {
         if {![file isfile $liberty]} {
             error "$liberty: no such Liberty file"
         }
@@ -623,6 +631,7 @@ proc views::main {arguments} {
         if {[catch {libread::parse $text} library]} {
             error "$liberty: $library"
         }
+        lappend libraries $liberty $library
     }
     foreach path $arguments {
         set cell [views::read_cell $path]
@@ -630,7 +639,21 @@ proc views::main {arguments} {
         set delays {}
         set macro [expr {[llength [dict get $cell instances]] > 0}]
 
-        # a macro that the Liberty does not hold yet keeps its instances' delays
+        # the Liberty that holds the cell; a row cell is looked up in the
+        # first, and a macro that none holds keeps its instances' delays
+        set holders {}
+        foreach {liberty library} $libraries {
+            if {[llength [libread::children $library cell $name]]} {
+                lappend holders $liberty $library
+            }
+        }
+        if {[llength $holders] > 2} {
+            error "$name is in more than one Liberty: [join [lmap {path parsed} $holders {set path}] {, }]"
+        }
+        if {![llength $holders] && [llength $libraries]} {
+            set holders [lrange $libraries 0 1]
+        }
+        lassign $holders liberty library
         set uncharacterised [expr {$macro && $library ne ""
             && ![llength [libread::children $library cell $name]]}]
         if {$library ne "" && [llength [dict get $cell outputs]] && !$uncharacterised} {

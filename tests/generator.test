@@ -64,7 +64,8 @@ proc refusal {path} {
 
 # Generate cells/ views as make does, with the typical Liberty's delays
 proc generate {folder args} {
-    lassign [run_views -out $folder -liberty lib/fisbox_tt_1p20V_25C.lib \
+    set macros [lmap lib [lsort [glob -nocomplain lib/macro/*_tt_1p20V_25C.lib]] {list -liberty $lib}]
+    lassign [run_views -out $folder -liberty lib/fisbox_tt_1p20V_25C.lib {*}[concat {*}$macros] \
         {*}[lmap cell $args {string cat cells/ $cell .tcl}]] status output
     if {$status} {
         error "generator failed: $output"
@@ -477,7 +478,7 @@ test generator-9.1 {includes nested four deep are accepted} -body {
 
 test generator-9.2 {the command line without descriptions exits 1 with its usage} -body {
     run_views
-} -result {1 {views: usage: tclsh gen/views.tcl ?-out DIR? ?-liberty TYPICAL.lib? cells/CELL.tcl ...}}
+} -result {1 {views: usage: tclsh gen/views.tcl ?-out DIR? ?-liberty TYPICAL.lib ...? cells/CELL.tcl ...}}
 
 puts "paths in headers"
 

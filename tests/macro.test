@@ -54,9 +54,11 @@ proc refusal {path} {
     return accepted
 }
 
-# Generate views of cells/ with the typical Liberty's delays, as make does
+# Generate views of cells/ with the typical Liberty's delays, as make does,
+# the macros' own typical Liberty too
 proc generate {folder args} {
-    lassign [run_views -out $folder -liberty $::typical \
+    set macros [lmap lib [lsort [glob -nocomplain lib/macro/*_tt_1p20V_25C.lib]] {list -liberty $lib}]
+    lassign [run_views -out $folder -liberty $::typical {*}[concat {*}$macros] \
         {*}[lmap cell $args {string cat cells/ $cell .tcl}]] status output
     if {$status} {
         error "generator failed: $output"
@@ -172,10 +174,23 @@ test macro-3.3 {every instance line has as many nets as its cell has ports} -bod
 
 puts "model"
 
-test macro-4.1 {with the typical Liberty, the model has no specify block and says why} -body {
+test macro-4.1 {with the library's typical Liberty only, the model has no specify block and says why} -body {
+    set out [workspace typical_only]
+    lassign [run_views -out $out -liberty $typical cells/fisbox_sbox4.tcl] status output
+    set text [slurp $out/verilog/fisbox_sbox4.v]
+    list $status [lindex [split $text \n] 2] [regexp {specify} [string map {"No specify block" ""} $text]]
+} -result {0 {// No specify block: lib/fisbox_tt_1p20V_25C.lib holds no fisbox_sbox4, so the delays are the instances' own.} 0}
+
+test macro-4.6 {with the macro's own Liberty too, the model takes its path delays from it} -body {
     set text [slurp $folder/verilog/fisbox_sbox4.v]
-    list [lindex [split $text \n] 2] [regexp {specify} [string map {"No specify block" ""} $text]]
-} -result {{// No specify block: lib/fisbox_tt_1p20V_25C.lib holds no fisbox_sbox4, so the delays are the instances' own.} 0}
+    list [lrange [split $text \n] 2 3] [regexp -inline -line {^    \(CLK => Y0\).*$} $text] \
+        [llength [regexp -all -inline -line {^    \(\S+ => \S+\) = .*$} $text]]
+} -result {{{// Path delays from lib/macro/fisbox_sbox4_tt_1p20V_25C.lib at the table point named on each line.} {// The instances' models keep their own delays as well.}} {{    (CLK => Y0) = (1.3398, 0.5337); // rise, fall at 0.05 ns, 0.005 pF}} 64}
+
+test macro-4.7 {a cell that two Liberty files hold fails} -body {
+    set out [workspace twolibs]
+    run_views -out $out -liberty $typical -liberty $typical cells/fisbox_and2_1.tcl
+} -result {1 {views: fisbox_and2_1 is in more than one Liberty: lib/fisbox_tt_1p20V_25C.lib, lib/fisbox_tt_1p20V_25C.lib}}
 
 test macro-4.2 {the model instantiates the cells by named ports, without supplies} -body {
     regexp -inline -line {^  fisbox_xor2_1 UY0 .*$} $text

@@ -79,5 +79,71 @@ module fisbox_sbox4 (Y0, Y0_N, Y1, Y1_N, Y2, Y2_N, Y3, Y3_N, X0, X0_N, X1, X1_N,
   fisbox_and2_1 UT4 (.Q(T4), .Q_N(T4_N), .A(Y2), .A_N(Y2_N), .B(Y1), .B_N(Y1_N), .CLK(CLKI));
   fisbox_xor2_1 UY0 (.Q(Y0), .Q_N(Y0_N), .A(X2), .A_N(X2_N), .B(T4), .B_N(T4_N), .CLK(CLKI));
   fisbox_clkbuf_4 UCLK (.X(CLKI), .A(CLK));
+  specify
+    (CLK => Y0) = (1.3398, 0.5337); // rise, fall at 0.05 ns, 0.005 pF
+    (X0 => Y0) = 0.9565; // rise only, at 0.05 ns, 0.005 pF
+    (X0_N => Y0) = 0.9593; // rise only, at 0.05 ns, 0.005 pF
+    (X1 => Y0) = 1.1142; // rise only, at 0.05 ns, 0.005 pF
+    (X1_N => Y0) = 1.1215; // rise only, at 0.05 ns, 0.005 pF
+    (X2 => Y0) = 1.1358; // rise only, at 0.05 ns, 0.005 pF
+    (X2_N => Y0) = 1.1288; // rise only, at 0.05 ns, 0.005 pF
+    (X3 => Y0) = 1.1178; // rise only, at 0.05 ns, 0.005 pF
+    (X3_N => Y0) = 1.1303; // rise only, at 0.05 ns, 0.005 pF
+    (CLK => Y0_N) = (1.3383, 0.5310); // rise, fall at 0.05 ns, 0.005 pF
+    (X0 => Y0_N) = 0.9538; // rise only, at 0.05 ns, 0.005 pF
+    (X0_N => Y0_N) = 0.9566; // rise only, at 0.05 ns, 0.005 pF
+    (X1 => Y0_N) = 1.1161; // rise only, at 0.05 ns, 0.005 pF
+    (X1_N => Y0_N) = 1.1212; // rise only, at 0.05 ns, 0.005 pF
+    (X2 => Y0_N) = 1.1166; // rise only, at 0.05 ns, 0.005 pF
+    (X2_N => Y0_N) = 1.1383; // rise only, at 0.05 ns, 0.005 pF
+    (X3 => Y0_N) = 1.1156; // rise only, at 0.05 ns, 0.005 pF
+    (X3_N => Y0_N) = 1.1220; // rise only, at 0.05 ns, 0.005 pF
+    (CLK => Y1) = (0.9865, 0.5534); // rise, fall at 0.05 ns, 0.005 pF
+    (X0 => Y1) = 0.6044; // rise only, at 0.05 ns, 0.005 pF
+    (X0_N => Y1) = 0.6052; // rise only, at 0.05 ns, 0.005 pF
+    (X1 => Y1) = 0.7647; // rise only, at 0.05 ns, 0.005 pF
+    (X1_N => Y1) = 0.7697; // rise only, at 0.05 ns, 0.005 pF
+    (X2 => Y1) = 0.7774; // rise only, at 0.05 ns, 0.005 pF
+    (X2_N => Y1) = 0.7860; // rise only, at 0.05 ns, 0.005 pF
+    (X3 => Y1) = 0.7708; // rise only, at 0.05 ns, 0.005 pF
+    (X3_N => Y1) = 0.7629; // rise only, at 0.05 ns, 0.005 pF
+    (CLK => Y1_N) = (0.9839, 0.5518); // rise, fall at 0.05 ns, 0.005 pF
+    (X0 => Y1_N) = 0.6022; // rise only, at 0.05 ns, 0.005 pF
+    (X0_N => Y1_N) = 0.6029; // rise only, at 0.05 ns, 0.005 pF
+    (X1 => Y1_N) = 0.7625; // rise only, at 0.05 ns, 0.005 pF
+    (X1_N => Y1_N) = 0.7675; // rise only, at 0.05 ns, 0.005 pF
+    (X2 => Y1_N) = 0.7794; // rise only, at 0.05 ns, 0.005 pF
+    (X2_N => Y1_N) = 0.7846; // rise only, at 0.05 ns, 0.005 pF
+    (X3 => Y1_N) = 0.7523; // rise only, at 0.05 ns, 0.005 pF
+    (X3_N => Y1_N) = 0.7760; // rise only, at 0.05 ns, 0.005 pF
+    (CLK => Y2) = (0.5904, 0.6090); // rise, fall at 0.05 ns, 0.005 pF
+    (X0 => Y2) = 0.2230; // rise only, at 0.05 ns, 0.005 pF
+    (X0_N => Y2) = 0.2203; // rise only, at 0.05 ns, 0.005 pF
+    (X1 => Y2) = 0.3855; // rise only, at 0.05 ns, 0.005 pF
+    (X1_N => Y2) = 0.3880; // rise only, at 0.05 ns, 0.005 pF
+    (X2 => Y2) = 0.3871; // rise only, at 0.05 ns, 0.005 pF
+    (X2_N => Y2) = 0.3961; // rise only, at 0.05 ns, 0.005 pF
+    (CLK => Y2_N) = (0.5871, 0.6080); // rise, fall at 0.05 ns, 0.005 pF
+    (X0 => Y2_N) = 0.2168; // rise only, at 0.05 ns, 0.005 pF
+    (X0_N => Y2_N) = 0.2206; // rise only, at 0.05 ns, 0.005 pF
+    (X1 => Y2_N) = 0.3825; // rise only, at 0.05 ns, 0.005 pF
+    (X1_N => Y2_N) = 0.3852; // rise only, at 0.05 ns, 0.005 pF
+    (X2 => Y2_N) = 0.3841; // rise only, at 0.05 ns, 0.005 pF
+    (X2_N => Y2_N) = 0.3930; // rise only, at 0.05 ns, 0.005 pF
+    (CLK => Y3) = (0.5920, 0.5970); // rise, fall at 0.05 ns, 0.005 pF
+    (X1 => Y3) = 0.2161; // rise only, at 0.05 ns, 0.005 pF
+    (X1_N => Y3) = 0.2138; // rise only, at 0.05 ns, 0.005 pF
+    (X2 => Y3) = 0.3847; // rise only, at 0.05 ns, 0.005 pF
+    (X2_N => Y3) = 0.3874; // rise only, at 0.05 ns, 0.005 pF
+    (X3 => Y3) = 0.3879; // rise only, at 0.05 ns, 0.005 pF
+    (X3_N => Y3) = 0.3954; // rise only, at 0.05 ns, 0.005 pF
+    (CLK => Y3_N) = (0.5890, 0.5951); // rise, fall at 0.05 ns, 0.005 pF
+    (X1 => Y3_N) = 0.2100; // rise only, at 0.05 ns, 0.005 pF
+    (X1_N => Y3_N) = 0.2133; // rise only, at 0.05 ns, 0.005 pF
+    (X2 => Y3_N) = 0.3820; // rise only, at 0.05 ns, 0.005 pF
+    (X2_N => Y3_N) = 0.3846; // rise only, at 0.05 ns, 0.005 pF
+    (X3 => Y3_N) = 0.3851; // rise only, at 0.05 ns, 0.005 pF
+    (X3_N => Y3_N) = 0.3926; // rise only, at 0.05 ns, 0.005 pF
+  endspecify
 endmodule
 `endcelldefine
