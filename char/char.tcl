@@ -453,7 +453,7 @@ proc char::capacitances {cell values vdd} {
 }
 
 # Leakage states: an SABL gate precharged with every input low, and
-# evaluated in the first full state that raises each output; a static cell
+# evaluated in the first full state that raises each output, each state once; a static cell
 # in every input state. Each is reached by legal edges and then held.
 proc char::leakage_states {cell kind} {
     set states [list]
@@ -464,10 +464,14 @@ proc char::leakage_states {cell kind} {
             dict set idle $pin 0
         }
         lappend states $idle
+        # a state that raises several outputs is held once
         foreach output [dict get $cell outputs] {
             foreach state [arcs::arrived [arcs::pairs $cell]] {
                 if {[arcs::value [dict get $cell functions $output] [dict merge $state {CLK 1}]]} {
-                    lappend states [dict merge {CLK 1} $state]
+                    set held [dict merge {CLK 1} $state]
+                    if {$held ni $states} {
+                        lappend states $held
+                    }
                     break
                 }
             }

@@ -122,6 +122,14 @@ test char_macro-1.8 {the macro has 64 arcs: CLK and each rail that completes an 
     list [llength $arcs] [llength [lsearch -all -inline -index 1 $arcs CLK]]
 } -result {64 8}
 
+test char_macro-1.9 {the leakage states hold each state once, though one state raises four outputs} -body {
+    set cell $sbox_cell
+    dict set cell functions $sbox_functions
+    set states [char::leakage_states $cell sabl]
+    # the precharge and the three states that first raise the eight rails
+    list [llength $states] [llength [lsort -unique $states]]
+} -result {4 4}
+
 puts "raised outputs"
 
 test char_macro-2.1 {CLK last raises one rail of every output} -body {
