@@ -29,9 +29,9 @@ MACRO_TYPICAL := $(wildcard lib/macro/*_tt_1p20V_25C.lib)
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
 CHAR_INPUTS := $(filter-out char/macro.tcl,$(wildcard char/*.tcl)) benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
 
-.PHONY: all layouts build char char-macro views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing char-hand review tracks test unit signoff check-kit clean
+.PHONY: all layouts build char char-macro dpdn views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing char-hand review tracks test unit signoff check-kit clean
 
-all: layouts views datasheets char-hand sizing rails clkbuf
+all: layouts views datasheets char-hand sizing rails clkbuf dpdn
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
@@ -183,6 +183,12 @@ char-hand: check-kit
 	{ echo "# tclsh benches/char_hand.tcl -corner CORNER, inputs at $(call revision,benches/char_hand.tcl benches/gate_charge_hand.tcl benches/gate_charge.tcl char lib layout/fisbox_and2_1.mag)"; \
 	  for corner in tt ss; do tclsh benches/char_hand.tcl -corner $$corner || exit 1; done; } > build/char_hand.txt
 	mv build/char_hand.txt benches/char_hand_results.txt
+
+# Inner pull-down nodes that no conducting path joins to N1 or N2, in every
+# legal input of every extracted SABL gate, the macro's included
+dpdn: check-kit
+	signoff extract $(CONFIG) $(SABL) $(MACROS)
+	tclsh checks/dpdn.tcl $(addprefix build/extracted/,$(addsuffix .spice,$(SABL) $(MACROS)))
 
 # Free vertical Metal2 tracks over every cell, from the committed LEF views
 tracks:

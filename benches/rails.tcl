@@ -3,7 +3,11 @@
 
 package require Tcl 8.6
 
-namespace eval rails {}
+namespace eval rails {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+source [file join $rails::root gen views.tcl]
 
 proc rails::progress {text} {
     puts stderr "rails: $text"
@@ -75,6 +79,7 @@ proc rails::read_netlist {path} {
     set coupling {}
     set count 0
     set subcircuits 0
+    set subcircuit ""
     foreach card [cards $text] {
         lassign $card number line
         set fields [regexp -all -inline {\S+} $line]
@@ -85,6 +90,7 @@ proc rails::read_netlist {path} {
             if {$subcircuits > 1} {
                 error "line $number: more than one subcircuit in \"$path\", expected a flat netlist"
             }
+            set subcircuit [lindex $fields 1]
             note [lsearch -all -inline -not [lrange $fields 2 end] *=*]
             continue
         }
@@ -123,7 +129,7 @@ proc rails::read_netlist {path} {
         incr count
     }
     progress "read $count capacitors on [dict size $coupling] nets from $path"
-    return [dict create coupling $coupling spelling $spelling]
+    return [dict create coupling $coupling spelling $spelling subcircuit $subcircuit]
 }
 
 # Split P/N into its two rails
@@ -185,13 +191,75 @@ proc rails::figure {value} {
     return [format %.4f $value]
 }
 
-proc rails::main {arguments} {
-    if {![llength $arguments]} {
-        error "usage: tclsh benches/rails.tcl NETLIST PAIR..."
+# List the pairs of a macro: its port pairs and the pairs between its gates
+proc rails::macro_pairs {path} {
+    set cell [views::read_cell $path]
+    set name [dict get $cell name]
+    if {![llength [dict get $cell instances]]} {
+        error "$name is a cell of devices, not a macro of instances"
     }
-    set pairs [lassign $arguments path]
+    set ports [dict get $cell ports]
+
+    # Collect the nets between instances
+    set inner {}
+    foreach instance [dict get $cell instances] {
+        foreach net [dict values [dict get $instance connections]] {
+            if {$net ni $ports && $net ni $inner} {
+                lappend inner $net
+            }
+        }
+    }
+
+    # Pair each net with its _N rail, refusing a _N rail on its own
+    set pairs {}
+    foreach nets [list $ports $inner] {
+        foreach net $nets {
+            set true [regsub {_N$} $net {}]
+            if {$true eq $net} {
+                if {"${net}_N" in $nets} {
+                    lappend pairs $net/${net}_N
+                }
+            } elseif {$true ni $nets} {
+                error "rail $net of $name has no rail $true beside it"
+            }
+        }
+    }
     if {![llength $pairs]} {
-        error "no pair given, expected at least one P/N such as Q/Q_N"
+        error "$name has no dual-rail pair"
+    }
+    return [lsort -dictionary $pairs]
+}
+
+proc rails::usage {} {
+    return "usage: tclsh benches/rails.tcl NETLIST PAIR... or tclsh benches/rails.tcl -macro NAME \[NETLIST\]"
+}
+
+proc rails::main {arguments} {
+    variable root
+    if {![llength $arguments]} {
+        error [usage]
+    }
+
+    # Take a macro's pairs from its description, and its netlist from signoff or the build
+    set macro ""
+    if {[lindex $arguments 0] eq "-macro"} {
+        if {[llength $arguments] < 2 || [llength $arguments] > 3} {
+            error [usage]
+        }
+        lassign $arguments - macro path
+        if {$path eq "" && [info exists ::env(SIGNOFF_NETLIST)]} {
+            set path $::env(SIGNOFF_NETLIST)
+        }
+        if {$path eq ""} {
+            set path [file join $root build extracted $macro.spice]
+        }
+        progress "reading the pairs of $macro"
+        set pairs [macro_pairs [file join $root cells $macro.tcl]]
+    } else {
+        set pairs [lassign $arguments path]
+        if {![llength $pairs]} {
+            error "no pair given, expected at least one P/N such as Q/Q_N"
+        }
     }
 
     # Check every pair argument before reading anything
@@ -208,6 +276,13 @@ proc rails::main {arguments} {
 
     progress "reading $path"
     set netlist [read_netlist $path]
+    set subcircuit [dict get $netlist subcircuit]
+    if {$macro ne "" && ![string equal -nocase $subcircuit $macro]} {
+        if {$subcircuit eq ""} {
+            error "netlist \"$path\" holds no subcircuit, expected $macro"
+        }
+        error "netlist \"$path\" holds subcircuit $subcircuit, expected $macro"
+    }
 
     # Compare every pair before printing, so a missing rail leaves no partial report
     set results {}
@@ -233,13 +308,25 @@ proc rails::main {arguments} {
         }
         if {[dict get $result coupling_delta] > $max_coupling} {
             set max_coupling [dict get $result coupling_delta]
+            set worst_coupling_pair $pair
             set worst_net [dict get $result coupling_net]
         }
     }
+    # Summarise the command-line form
+    if {$macro eq ""} {
+        puts "max_delta_ff = [figure $max_delta]"
+        puts "max_coupling_delta_ff = [figure $max_coupling]"
+        puts "worst_pair = $worst_pair"
+        puts "worst_net = $worst_net"
+        return
+    }
+
+    # Name the worst pair and net on dotted lines, which signoff does not take for figures
     puts "max_delta_ff = [figure $max_delta]"
+    puts "max_delta_ff.pair = $worst_pair"
     puts "max_coupling_delta_ff = [figure $max_coupling]"
-    puts "worst_pair = $worst_pair"
-    puts "worst_net = $worst_net"
+    puts "max_coupling_delta_ff.pair = $worst_coupling_pair"
+    puts "max_coupling_delta_ff.net = $worst_net"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

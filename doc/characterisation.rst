@@ -15,6 +15,10 @@ tt       mos_tt     1.2 V   25 C     ``fisbox_tt_1p20V_25C``
 ss       mos_ss     1.08 V  125 C    ``fisbox_ss_1p08V_125C``
 =======  =========  ======  =======  ==========================
 
+The macro ``fisbox_sbox4`` has a Liberty of its own in ``lib/macro/``, from
+``char/macro.tcl`` with 3 by 3 tables, which ``make char-macro`` makes apart
+from the build (see :doc:`macro`).
+
 Running it
 ----------
 

@@ -189,3 +189,31 @@ The 24-site floorplan has no room to shield a Metal2 crossing and keep its
 pins reachable, because every Metal1 level between the NMOS contacts and the
 PMOS is taken. The fix belongs to the compact redraw of the gates, which
 reworks the floorplan.
+
+Pull-down structure
+-------------------
+
+A node of the pull-down network that no conducting device joins to ``N1`` or
+``N2`` keeps the charge of an earlier cycle, and the gate's charge then
+depends on its data. ``make dpdn`` extracts the SABL gates and the macro and
+runs ``tclsh checks/dpdn.tcl`` on their netlists. For every state of the
+input pairs (each pair with one rail high), it follows the NMOS devices of the
+pull-down network whose gates are high, from ``N1`` and ``N2``, and reports
+every inner node (``XA``, ``XB``, ``COM``) that it cannot reach, with the gate
+and the state. In the macro it checks each of the eight gates, whose nodes
+are named after their instance (``xut1_xa``). It exits with 1 and prints
+``floating DPDN node`` for each finding, and with 2 when it cannot read a
+netlist or tell the pull-down devices apart.
+
+The pull-down devices are those whose drain or source is a net of the
+description's ``dpdn`` devices, except a device that matches one of the
+description's other devices by its gate and its drain and source (the
+equaliser between ``N1`` and ``N2``, the cross-coupled pair and the footer).
+
+On the netlists of the current layouts it finds no floating node in the
+AND, the XOR and the eight gates of the macro, over 40 states.
+``tests/dpdn.test`` extracts them with ``signoff extract`` and runs the check,
+and holds cases that must fail: an AND whose pull-down network is the
+four-transistor form, with ``A`` and ``B`` in series to ``N1`` (its node
+``XA`` floats while ``A`` and ``B`` are low), a missing ``N2``, a device gated
+by a net that is no input, and a garbled line.

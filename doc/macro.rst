@@ -105,16 +105,23 @@ along its own track until both rails have the same length of wire.
 Metal3 and above hold nothing, so a block can route over the macro.
 
 ``signoff run`` passes drc, lvs (148 devices, 19 ports), pex, lef and original
-for the macro, and logic at tt and ss. ``signoff/pending`` lists what is open:
-the macro's Liberty, its evaluation time and its area.
+for the macro, and logic at tt and ss. ``signoff/pending`` lists what is open,
+among it the macro's evaluation time, its rail balance and its area.
 
 Rail balance
 ------------
 
-``tclsh benches/rails.tcl`` on the extracted macro (``signoff extract`` of the
-layout of commit c60b1d1) gives, for each pair, the rail's capacitance, the
+The rails bench compares the two rails of every pair of the macro on its
+extracted netlist. It takes the pairs from ``cells/fisbox_sbox4.tcl``: the
+port pairs ``X0`` to ``X3`` and ``Y0`` to ``Y3``, and the pairs ``T1`` to
+``T4`` between the gates. For each pair it gives the rail's capacitance, the
 difference of its two rails' capacitance and the largest difference of their
-coupling to any one other net:
+coupling to any one other net, and it fails, naming the rail, when a rail of
+the macro is missing from the netlist. The sign-off runs it as the bench
+``rails`` (``tclsh benches/rails.tcl -macro fisbox_sbox4``) on the netlist
+that it extracts; you can run it alone with ``signoff sim signoff/fisbox.toml
+rails --corner tt``. On the layout of commit c60b1d1 (unchanged since) it
+gives:
 
 =======  ===========  ==============  =========================
 Pair     Rail (fF)    Delta (fF)      Coupling delta (fF)
@@ -135,8 +142,9 @@ Pair     Rail (fF)    Delta (fF)      Coupling delta (fF)
 
 Equal wire lengths do not give equal capacitance, because the rails mix
 Metal1 and Metal2 differently near the pins, and the extension that evens the
-lengths runs between VSS lines on one rail only. The rail and coupling rows of the specification (0.2 fF) stay open until
-the rails bench runs on the macro in the sign-off.
+lengths runs between VSS lines on one rail only. The largest delta is 0.47 fF
+on ``T3`` and the largest coupling delta 0.69 fF, ``T4`` to ``VSS``, over the
+0.2 fF of the rail and coupling rows, which stay open in ``signoff/pending``.
 
 Evaluation time
 ---------------

@@ -208,7 +208,7 @@ test rails-8.8 {no pair given} -body {
 
 test rails-8.9 {no arguments} -body {
     refusal
-} -result {1 {} {rails: usage: tclsh benches/rails.tcl NETLIST PAIR...}}
+} -result {1 {} {rails: usage: tclsh benches/rails.tcl NETLIST PAIR... or tclsh benches/rails.tcl -macro NAME [NETLIST]}}
 
 test rails-8.10 {malformed pairs} -body {
     lmap pair {P P/ /N P/N/X P/p} {
@@ -232,6 +232,138 @@ test rails-8.13 {more than one subcircuit} -body {
 test rails-8.14 {included file} -body {
     refusal [file join $cases include.spice] P/N
 } -result {1 {} {rails: line 4: .include is not followed, expected a flat netlist}}
+
+# Check a second hand-computed netlist, two pairs coupled to each other
+#   A:   VSS 1.2, A_N 0.4, B 0.25, CLK 0.15                      total 2.00 fF
+#   A_N: VSS 1.5, A 0.4, B 0.1 + 0.05 = 0.15, B_N 0.2            total 2.25 fF
+#   B:   VSS 2.0, VDD 0.1, A 0.25, A_N 0.15, B_N 0.2              total 2.70 fF
+#   B_N: VSS 1.6, VDD 0.55, A_N 0.2, B 0.2                        total 2.55 fF
+#   A/A_N delta 0.25, other nets B 0.10, B_N 0.20, CLK 0.15, VSS 0.30
+#   B/B_N delta 0.15, other nets A 0.25, A_N 0.05, VDD 0.45, VSS 0.40
+#   A/A_N is the worse in total and B/B_N the worse to one net (VDD)
+test rails-9.1 {second hand-computed netlist} -body {
+    lassign [run_rails [file join tests cases rails_macro hand.spice] A/A_N B/B_N] status output
+    list $status $output
+} -result [list 0 [join {
+    {A/A_N.total_p_ff = 2.0000}
+    {A/A_N.total_n_ff = 2.2500}
+    {A/A_N.delta_ff = 0.2500}
+    {A/A_N.coupling_delta_ff = 0.3000}
+    {A/A_N.coupling_net = VSS}
+    {B/B_N.total_p_ff = 2.7000}
+    {B/B_N.total_n_ff = 2.5500}
+    {B/B_N.delta_ff = 0.1500}
+    {B/B_N.coupling_delta_ff = 0.4500}
+    {B/B_N.coupling_net = VDD}
+    {max_delta_ff = 0.2500}
+    {max_coupling_delta_ff = 0.4500}
+    {worst_pair = A/A_N}
+    {worst_net = VDD}
+} \n]]
+
+puts "macro mode"
+set macro_cases [file join tests cases rails_macro]
+unset -nocomplain env(SIGNOFF_NETLIST)
+
+# Run the macro mode on one case, returning the code and the summary
+proc macro_summary {args} {
+    lassign [run_rails -macro fisbox_sbox4 {*}$args] status output messages
+    if {$status ne "0"} {
+        error "bench exited with $status: $messages"
+    }
+    set result [figures $output]
+    return [lmap name {
+        max_delta_ff max_delta_ff.pair
+        max_coupling_delta_ff max_coupling_delta_ff.pair max_coupling_delta_ff.net
+    } {
+        dict get $result $name
+    }]
+}
+
+test rails-10.1 {pairs of the macro from its description} -body {
+    rails::macro_pairs [file join cells fisbox_sbox4.tcl]
+} -result {T1/T1_N T2/T2_N T3/T3_N T4/T4_N X0/X0_N X1/X1_N X2/X2_N X3/X3_N Y0/Y0_N Y1/Y1_N Y2/Y2_N Y3/Y3_N}
+
+test rails-10.2 {a _N net without its partner} -body {
+    list [catch {rails::macro_pairs [file join $macro_cases fisbox_orphan.tcl]} message] $message
+} -result {1 {rail Z_N of fisbox_orphan has no rail Z beside it}}
+
+test rails-10.3 {a macro without a pair} -body {
+    list [catch {rails::macro_pairs [file join $macro_cases fisbox_single.tcl]} message] $message
+} -result {1 {fisbox_single has no dual-rail pair}}
+
+test rails-10.4 {a cell of devices} -body {
+    list [catch {rails::macro_pairs [file join cells fisbox_and2_1.tcl]} message] $message
+} -result {1 {fisbox_and2_1 is a cell of devices, not a macro of instances}}
+
+# Pick the worst pair and net whichever comes first
+#   every rail has 1 fF to VSS
+#   first:  T1 1.3 to VSS, so T1 0.3 in total and 0.3 to VSS
+#           Y3 0.5 to CLK, Y3_N 0.4 to VDD, so Y3 0.1 in total and 0.5 to CLK
+#   second: Y3 1.3 to VSS, so Y3 0.3 in total and 0.3 to VSS
+#           T1 0.4 to CLK, T1_N 0.5 to VDD, so T1 0.1 in total and 0.5 to VDD
+test rails-11.1 {worse total on the first pair, worse coupling on the last to the first net} -body {
+    macro_summary [file join $macro_cases sbox4_first.spice]
+} -result {0.3000 T1/T1_N 0.5000 Y3/Y3_N CLK}
+
+test rails-11.2 {worse total on the last pair, worse coupling on the first to the second net} -body {
+    macro_summary [file join $macro_cases sbox4_second.spice]
+} -result {0.3000 Y3/Y3_N 0.5000 T1/T1_N VDD}
+
+test rails-11.3 {every pair is reported, internal rails in lower case} -body {
+    lassign [run_rails -macro fisbox_sbox4 [file join $macro_cases sbox4_first.spice]] status output
+    set result [figures $output]
+    lmap pair {T1/T1_N T2/T2_N X0/X0_N Y3/Y3_N} {
+        list [dict get $result $pair.total_p_ff] [dict get $result $pair.total_n_ff]
+    }
+} -result {{1.3000 1.0000} {1.0000 1.0000} {1.0000 1.0000} {1.5000 1.4000}}
+
+test rails-11.4 {netlist from SIGNOFF_NETLIST} -setup {
+    set env(SIGNOFF_NETLIST) [file join $macro_cases sbox4_second.spice]
+} -body {
+    macro_summary
+} -cleanup {
+    unset env(SIGNOFF_NETLIST)
+} -result {0.3000 Y3/Y3_N 0.5000 T1/T1_N VDD}
+
+test rails-11.5 {netlist given ahead of SIGNOFF_NETLIST} -setup {
+    set env(SIGNOFF_NETLIST) [file join $macro_cases sbox4_second.spice]
+} -body {
+    macro_summary [file join $macro_cases sbox4_first.spice]
+} -cleanup {
+    unset env(SIGNOFF_NETLIST)
+} -result {0.3000 T1/T1_N 0.5000 Y3/Y3_N CLK}
+
+# Refuse a netlist that does not hold every pair of the macro
+test rails-12.1 {rail of T2 missing} -body {
+    refusal -macro fisbox_sbox4 [file join $macro_cases sbox4_no_t2n.spice]
+} -result {1 {} {rails: rail T2_N of pair T2/T2_N is not in the netlist}}
+
+test rails-12.2 {garbled value} -body {
+    refusal -macro fisbox_sbox4 [file join $macro_cases sbox4_garbled.spice]
+} -result {1 {} {rails: line 21: bad capacitance "1.0.5f" in capacitor C18}}
+
+test rails-12.3 {netlist of another cell} -body {
+    refusal -macro fisbox_sbox4 [file join $cases hand.spice]
+} -result [list 1 {} "rails: netlist \"[file join $cases hand.spice]\" holds subcircuit hand, expected fisbox_sbox4"]
+
+test rails-12.4 {netlist without a subcircuit} -body {
+    refusal -macro fisbox_sbox4 [file join $macro_cases flat.spice]
+} -result [list 1 {} "rails: netlist \"[file join $macro_cases flat.spice]\" holds no subcircuit, expected fisbox_sbox4"]
+
+test rails-12.5 {missing netlist} -body {
+    refusal -macro fisbox_sbox4 [file join $macro_cases absent.spice]
+} -result [list 1 {} "rails: cannot read netlist \"[file join $macro_cases absent.spice]\""]
+
+test rails-12.6 {unknown macro} -body {
+    refusal -macro fisbox_absent [file join $macro_cases sbox4_first.spice]
+} -result [list 1 {} "rails: [file join $root cells fisbox_absent.tcl]: no such circuit description"]
+
+test rails-12.7 {macro mode arguments} -body {
+    lmap arguments {{-macro} {-macro fisbox_sbox4 a.spice b.spice}} {
+        lindex [refusal {*}$arguments] 2
+    }
+} -result [lrepeat 2 {rails: usage: tclsh benches/rails.tcl NETLIST PAIR... or tclsh benches/rails.tcl -macro NAME [NETLIST]}]
 
 file delete -force $scratch
 cleanupTests
