@@ -466,6 +466,12 @@ proc macro::main {argv} {
     set ports [gate_charge::ports $netlist $cell]
     set area [char::area [file join $lef $cell.lef]]
     file delete -force $dir
+
+    # simulate a copy, since a new extraction may replace the netlist during
+    # the hour that the runs take
+    file mkdir $dir
+    file copy $netlist [file join $dir $cell.spice]
+    set netlist [file normalize [file join $dir $cell.spice]]
     set core 0.0
     set started [clock milliseconds]
 
