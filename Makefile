@@ -29,7 +29,7 @@ MACRO_TYPICAL := $(wildcard lib/macro/*_tt_1p20V_25C.lib)
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
 CHAR_INPUTS := $(filter-out char/macro.tcl,$(wildcard char/*.tcl)) benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
 
-.PHONY: all layouts build char char-macro dpdn views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing char-hand review tracks test unit signoff check-kit clean
+.PHONY: all layouts build char char-macro dpdn views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing charge char-hand review tracks test unit signoff check-kit clean
 
 all: layouts views datasheets char-hand sizing rails clkbuf dpdn
 
@@ -175,6 +175,16 @@ timing: check-kit
 	{ echo "# tclsh benches/timing.tcl -corner CORNER, inputs at $(call revision,$(TIMING_INPUTS))"; \
 	  for corner in tt ss; do tclsh benches/timing.tcl -corner $$corner || exit 1; done; } > build/timing.txt
 	mv build/timing.txt benches/timing_results.txt
+
+# Supply charge of the extracted macro a cycle over the 16 inputs, on the
+# timing bench's circuit with the macro on its own source, at tt and ss
+CHARGE_INPUTS := benches/charge.tcl $(TIMING_INPUTS)
+
+charge: check-kit
+	signoff extract $(CONFIG) fisbox_sbox4 fisbox_and2_1 fisbox_clkbuf_4
+	{ echo "# tclsh benches/charge.tcl -corner CORNER, inputs at $(call revision,$(CHARGE_INPUTS))"; \
+	  for corner in tt ss; do tclsh benches/charge.tcl -corner $$corner || exit 1; done; } > build/charge.txt
+	mv build/charge.txt benches/charge_results.txt
 
 # The AND's characterised cycle energy against a hand sum of C*V^2 and its
 # leakage against DC operating points, at tt and ss

@@ -189,7 +189,7 @@ proc timing::describe {name} {
 # Measurements of the ngspice log, after refusing a failed run
 proc timing::read_log {text} {
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b} $line] && ![regexp {^\s*Error: measure\s} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y} $line] && ![regexp {^\s*Error: measure\s} $line]} {
             error "ngspice failed: [string trim $line]"
         }
         if {[regexp {Timestep too small|simulation\(s\) aborted|interrupted due to error} $line]} {

@@ -197,6 +197,11 @@ test timing-3.6 {a missing measurement fails, naming it} -body {
     outcome {timing::read_log $text}
 } -result {error {ngspice log: no measurement y3_stray_12 in the ngspice output}}
 
+test timing-3.7 {an ngspice error line fails the run} -body {
+    set text "Error: unknown subckt: xsbox fisbox_nokit\n[fileutil::cat [file join $cases good.log]]"
+    outcome {timing::read_log $text}
+} -result {error {ngspice failed: Error: unknown subckt: xsbox fisbox_nokit}}
+
 puts "worst input"
 
 set good [planted good.log]
