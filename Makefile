@@ -29,7 +29,7 @@ MACRO_TYPICAL := $(wildcard lib/macro/*_tt_1p20V_25C.lib)
 GATES := $(shell tclsh gen/cells.tcl -gates $(CONFIG))
 CHAR_INPUTS := $(filter-out char/macro.tcl,$(wildcard char/*.tcl)) benches/gate_charge.tcl gen/views.tcl cells/sabl_common.tcl $(addprefix cells/,$(addsuffix .tcl,$(LEAVES))) $(addprefix layout/,$(addsuffix .mag,$(LEAVES)))
 
-.PHONY: all layouts build char char-macro dpdn views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing charge char-hand review tracks test unit signoff check-kit clean
+.PHONY: all layouts build char char-macro dpdn views datasheets sizing sizing-extracted sizing-driver sizing-glitch rails clkbuf timing charge charge-arrival char-hand review tracks test unit signoff check-kit clean
 
 all: layouts views datasheets char-hand sizing rails clkbuf dpdn
 
@@ -185,6 +185,16 @@ charge: check-kit
 	{ echo "# tclsh benches/charge.tcl -corner CORNER, inputs at $(call revision,$(CHARGE_INPUTS))"; \
 	  for corner in tt ss; do tclsh benches/charge.tcl -corner $$corner || exit 1; done; } > build/charge.txt
 	mv build/charge.txt benches/charge_results.txt
+
+# The same charge with each X pair 100 ps early and late against the
+# others, nine runs a corner on FISBOX_WORKERS cores, at tt and ss
+CHARGE_ARRIVAL_INPUTS := benches/charge_arrival.tcl $(CHARGE_INPUTS)
+
+charge-arrival: check-kit
+	signoff extract $(CONFIG) fisbox_sbox4 fisbox_and2_1 fisbox_clkbuf_4
+	{ echo "# tclsh benches/charge_arrival.tcl -corner CORNER, inputs at $(call revision,$(CHARGE_ARRIVAL_INPUTS))"; \
+	  for corner in tt ss; do tclsh benches/charge_arrival.tcl -corner $$corner || exit 1; done; } > build/charge_arrival.txt
+	mv build/charge_arrival.txt benches/charge_arrival_results.txt
 
 # The AND's characterised cycle energy against a hand sum of C*V^2 and its
 # leakage against DC operating points, at tt and ss

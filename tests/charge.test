@@ -248,7 +248,7 @@ test charge-4.4 {an unknown corner fails} -body {
 
 test charge-4.5 {an unknown option fails with the usage} -body {
     outcome {charge::main {-input 3}}
-} -result {error {usage: charge.tcl ?-corner tt|ss? ?-netlist FILE? ?-dir DIR?}}
+} -result {error {usage: charge.tcl ?-corner tt|ss? ?-netlist FILE? ?-extracted DIR? ?-arrival together|PORT:PS? ?-dir DIR?}}
 
 test charge-4.6 {a run that ngspice refuses fails, naming its log} -setup {
     set timing::extracted [file join $cases extracted]
