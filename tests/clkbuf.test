@@ -100,7 +100,8 @@ proc bench_run {netlists dir} {
 }
 
 test clkbuf-4.1 {the extracted driver agrees with its schematic within a factor of 1.6 on both edges} -body {
-    exec signoff extract signoff/fisbox.toml fisbox_clkbuf_4 fisbox_and2_1 --to [file join $scratch extracted] 2>@1
+    exec signoff extract signoff/fisbox.toml fisbox_clkbuf_4 fisbox_and2_1 --out [file join $scratch extract_log] \
+        --to [file join $scratch extracted] 2>@1
     set extracted [bench_run [file join $scratch extracted] [file join $scratch extracted_run]]
     set schematic [bench_run spice [file join $scratch schematic_run]]
     set far {}

@@ -11,13 +11,15 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set cases [file join tests cases gate_charge]
-set scratch [file join build gctest]
+set scratch [file join build tests gate_charge]
 set cell fisbox_and2_1
-set netlist [file join build extracted $cell.spice]
+set netlist [file join $scratch extracted $cell.spice]
 
 # Extract the gate with the sign-off tool, as the sign-off does
 puts "extracting $cell"
-if {[catch {exec signoff extract signoff/fisbox.toml $cell 2>@1} message]} {
+file mkdir [file join $scratch extracted]
+if {[catch {exec signoff extract signoff/fisbox.toml $cell --out [file join $scratch extract_log] \
+        --to [file join $scratch extracted] 2>@1} message]} {
     puts "signoff extract failed: $message"
 }
 

@@ -8,6 +8,8 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+set scratch [file normalize [file join build tests leaf]]
+set extracted [file join $scratch extracted]
 
 # Hold each gate to the macro's own rail rows of the limits file
 set limits_file signoff/fisbox.limits.toml
@@ -138,7 +140,9 @@ test leaf-limits-9 {a line that is no key and value is an error, naming it} -bod
 source [file join $root gen cells.tcl]
 set gates [cells::sabl signoff/fisbox.toml]
 puts "extracting $gates"
-exec signoff extract signoff/fisbox.toml {*}$gates 2>@1
+file delete -force $extracted
+file mkdir $extracted
+exec signoff extract signoff/fisbox.toml {*}$gates --out [file join $scratch extract_log] --to $extracted 2>@1
 
 # Read the figures that the rails measurement prints
 proc figures {netlist pairs} {
@@ -161,7 +165,7 @@ proc pin_within {values pair} {
 }
 
 foreach cell $gates {
-    set values [figures build/extracted/$cell.spice $pairs]
+    set values [figures [file join $extracted $cell.spice] $pairs]
     dict for {name row} $spec_rows {
         test leaf-$cell-$name "$cell $name is within the max of $row" -body {
             set limit [spec_limit $limits_file $row]

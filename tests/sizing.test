@@ -9,7 +9,7 @@ configure {*}$argv
 # Work from the repository root
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set scratch [file join build tests]
+set scratch [file join build tests sizing]
 set cases [file join tests cases sizing]
 
 # Load the bench into its own interpreter without running the sweep
@@ -22,6 +22,10 @@ interp create bench
 bench eval {rename exit {}}
 interp alias bench exit {} bench_exit
 bench eval [list source [file join $root benches sizing run.tcl]]
+
+# Write the bench's decks under the scratch folder instead of build/sizing
+bench eval [list set build_dir [file normalize [file join $scratch decks]]]
+
 bench eval {
     set echo 1
     proc progress {text} {
