@@ -50,8 +50,9 @@ First review
      - medium
      - Pairs never run beside another pair's single rail; the rails bench
        reports the coupling difference under ``coupling_balance``.
-     - ``benches/rails.tcl`` and its tests; the macro and its fault are not
-       built.
+     - The bench ``rails`` of the sign-off on the macro, 0.69 fF (T4 to
+       VSS), open; the fault ``one_sided_coupling`` reads 1.00 fF and waits
+       for the row to pass (``signoff/pending``).
    * - 5
      - The first floating-node patch stopped the gate (a second missing-
        transistor fault); a node that floats while the gate works moves the
@@ -59,15 +60,20 @@ First review
      - high
      - The floating-node fault keeps the function; its ``charge_ned`` entry
        is a listed miss and the dpdn check must catch it.
-     - Not built: ``check:dpdn``, ``fault:floating_node_charge``,
-       ``fault:floating_node_dpdn``, ``fault:open_node``.
+     - ``checks/dpdn.tcl`` and ``tests/dpdn.test``; the faults
+       ``floating_node_dpdn`` (caught by the dpdn check) and
+       ``floating_node_charge`` (0.78 % against 1.0 %, a listed miss), and
+       ``missing_pulldown`` (68.5 %) and ``open_node`` (52.9 %), caught by
+       ``charge_ned``.
    * - 6
      - The macro's 64 arcs on a 7 by 7 grid would take far more than the CI
        budget.
      - high
      - 3 by 3 tables with the side state from one sweep, and its own budget
        line.
-     - Not built: ``view:lib/tt``, ``view:lib/ss``, ``cell:fisbox_sbox4``.
+     - ``make char-macro``: 63.2 and 77.8 core-minutes at tt and ss, outside
+       ``make test``; signoff's ``arcs`` of the macro by hand only
+       (``char:fisbox_sbox4:arcs``).
    * - 7
      - The attack on three designs would push CI over an hour on two cores.
      - high

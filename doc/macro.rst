@@ -165,10 +165,7 @@ next over the full width of the gates and out to their pins. The macro meets
 a 5.8 ns clock with 2.9 ns high (2.278 x 1.25 = 2.85 ns).
 
 The inputs in these runs arrive together. How closely the ports must be
-aligned is for the charge bench to state, which applies each port pair 100 ps
-early and late and is not built yet. Until then the ports should arrive
-together: a single AND spreads 2.23 % in charge at ss with its A pair 200 ps
-late (the gate charge bench, see :doc:`charge`).
+aligned is given under Charge balance below.
 
 The first drawn form, which was not committed, had the two rails of each
 pair side by side. There 40 % of each output rail's capacitance coupled to its
@@ -176,6 +173,130 @@ partner (``benches/rails.tcl`` on its extraction), and ``tclsh
 benches/timing.tcl -corner ss`` on the same netlist refused the run, because a
 losing rail reached 0.124 V, more than 10 % of VDD. The VSS line between the
 rails holds the losing rails under 0.05 V.
+
+Charge balance
+--------------
+
+The charge bench (``benches/charge.tcl``) measures the supply charge that the
+extracted macro draws in each cycle. It runs the timing bench's circuit with
+the macro's ``VDD`` pin on a source of its own, so the port drivers and the
+output loads are not counted. After a warm-up cycle it applies the 16 inputs
+once each at a 5 ps step and integrates the macro's supply current from one
+CLK rise to the next. Every figure comes from the 16 cycle integrals only, so
+an output that does not rise in its cycle moves the figures (the report lists
+it) and does not stop the run.
+
+==================  ==========================================================
+Figure              Meaning
+==================  ==========================================================
+``ned_pct``         (max - min) / max of the 16 cycle charges
+``nsd_pct``         standard deviation of the 16 charges over their mean
+``mean_fc``         mean charge of a cycle, in fC
+``charge_inputN``   charge of the cycle of input N, in fC
+==================  ==========================================================
+
+The sign-off runs it as the bench ``charge`` at tt and ss against the rows
+``charge_ned`` (1.0 %), ``charge_nsd`` (0.25 %) and the stretch row
+``charge_ned_stretch`` (0.5 %). ``make charge`` writes
+``benches/charge_results.txt``. A run costs about 230 to 260 s of one core at
+each corner.
+
+With the ports together, ``make charge`` (inputs of commit 1db7228) gives:
+
+======  =========  =========  ==========
+Corner  ned_pct    nsd_pct    mean_fc
+======  =========  =========  ==========
+tt      0.3568     0.0969     470.81
+ss      0.3615     0.0980     418.55
+======  =========  =========  ==========
+
+==========  ========  ========  ==========  ========  ========
+Input       tt (fC)   ss (fC)   Input       tt (fC)   ss (fC)
+==========  ========  ========  ==========  ========  ========
+0           471.054   418.775   8           471.093   418.806
+1           470.692   418.445   9           471.442   419.137
+2           471.311   418.999   10          471.253   418.941
+3           470.963   418.729   11          470.078   417.919
+4           471.113   418.821   12          470.900   418.616
+5           470.709   418.467   13          469.760   417.622
+6           470.414   418.204   14          470.406   418.145
+7           471.209   418.899   15          470.526   418.261
+==========  ========  ========  ==========  ========  ========
+
+Both rows and the stretch row are met at both corners. The clock driver's
+output net alone holds 114 fF, about 29 % of a cycle's charge.
+
+``benches/charge_hand.tcl`` checks one cycle (input 0 after the warm-up)
+against a sum of C times V over the nodes that the cycle charges, read from
+the extracted netlist: 412.7 fC against the bench's 471.1 fC at tt (1.141)
+and 368.8 fC against 418.8 fC at ss (1.136). The rest is short-circuit
+current, which no capacitor sum holds. ``tests/charge.test`` requires 1.0 to
+1.3 times the sum.
+
+**Port arrival.** The sign-off's charge bench applies the 16 inputs with the
+four X pairs arriving together. ``benches/charge_arrival.tcl`` repeats the
+run with each pair 100 ps early and 100 ps late against the other three, nine
+runs a corner, and reports each run's ``ned_pct``, ``nsd_pct`` and
+``mean_fc`` with the worst ``ned_pct``. A moved pair's driving AND is clocked
+from a clock buffer of its own, and its A pair, B rail and buffer input move
+by the same time, so the whole waveform of the pair moves, precharge
+included. Stand-in ANDs keep four CLK pins on each buffer, so that both
+buffers switch as fast as the shared one. The nine runs take about 50
+core-minutes a corner, so they run outside CI (``FISBOX_WORKERS=3 make
+charge-arrival``, or one arrival with ``tclsh benches/charge.tcl -corner ss
+-arrival X1:-100``). ``benches/charge_arrival_results.txt`` came from the
+files of commit 1db7228 before it was made (its first line says "inputs at
+55beca4 with uncommitted changes"):
+
+=========  ===========  ===========
+Arrival    tt ned_pct   ss ned_pct
+=========  ===========  ===========
+together   0.3568       0.3615
+X0 early   0.3570       0.3627
+X0 late    0.3553       0.3611
+X1 early   0.4516       0.4138
+X1 late    0.3497       0.3559
+X2 early   0.3416       0.3548
+X2 late    0.3822       0.3772
+X3 early   0.3299       0.3418
+X3 late    0.3857       0.3828
+=========  ===========  ===========
+
+The worst arrival is X1 early at both corners, 0.45 % at tt and 0.41 % at ss,
+within the 1.0 % of ``charge_ned``. You must keep each X pair within 100 ps
+of the others. Larger skews, and several pairs skewed at once, have not been
+measured.
+
+Planted faults
+--------------
+
+The sign-off's ``faults`` check applies each patch of ``tests/faults/`` to a
+copy of the project, remakes what it touches and runs the check that must
+catch it. The gate faults change a leaf cell's description, and their build
+remakes its views and redraws its layout with a small Magic script, so that
+the copy stays clean in drc and lvs. A fault in the AND is in all four ANDs
+of the macro.
+
+======================  ===============================================  ======================  ===========================
+Fault                   Plants                                           Must fail               Result on a copy
+======================  ===============================================  ======================  ===========================
+missing_pulldown        the AND without the ``B_N`` device of ``XB``     ``charge_ned``          68.5 % at tt, caught
+floating_node_charge    the AND's four-transistor pull-down, whose       ``charge_ned``          0.78 %, a listed miss
+                        ``XA`` floats while ``A`` and ``B`` are low
+floating_node_dpdn      the same                                         ``checks/dpdn.tcl``     caught
+open_node               the XOR's ``B_N`` device of ``XA`` cut from      ``charge_ned``          52.9 % at ss, caught
+                        ``N1``
+unbalanced_rail         ``T2`` through a Metal2 detour                   ``rail_balance``        0.91 fF, open row
+one_sided_coupling      a VDD wire beside ``T1``'s line only             ``coupling_balance``    1.00 fF, open row
+======================  ===============================================  ======================  ===========================
+
+The floating node costs the macro 0.78 % of spread against the clean 0.36 %,
+under the 1.0 % of the row, as the design review expected, so the dpdn check
+is what catches it. The two layout faults cannot be caught while the clean
+macro already fails its rail rows, and they stay open in
+``signoff/pending`` until the rails balance. These results come from
+``signoff run signoff/fisbox.toml --only faults`` on a copy of commit
+ba375cf, at tt and ss.
 
 Liberty
 -------
@@ -207,20 +328,24 @@ core.
   from ``CLK`` to ``Y0``: 9.95 % at 20 ps and 2.12 % at 10 ps, both on the
   fastest rise slew (0.0525 ns at 0.005 pF). So the tables are at 5 ps.
 
-``make char-macro`` with the inputs of commit b575d2c, 8 workers
-(``char/results_fisbox_sbox4_tt.txt`` and ``_ss.txt``):
+``make char-macro`` ran twice with 8 workers. The first run (inputs of
+commit b575d2c) had the machine to itself; the second (inputs of commit
+0dc2a71, whose reports are ``char/results_fisbox_sbox4_tt.txt`` and
+``_ss.txt``) shared it with other jobs, at a load of 8 to 12 on 8 cores, and
+differs from the first only in the leakage states, each now held once. Its
+tables equal the first run's.
 
-======  ===========  ===============  ==================  ===========
-Corner  Sweep runs   Side states      Core time (s)       Wall (s)
-                     in the tables    sweep and tables,
-                                      then pins and
-                                      leakage
-======  ===========  ===============  ==================  ===========
-tt      80           44               3704.9 + 84.0       534.7
-ss      80           46               4551.8 + 114.0      627.2
-======  ===========  ===============  ==================  ===========
+======  ===========  ===============  ======================  ======================
+Corner  Sweep runs   Side states      Core time (s), first    Core time (s), second
+                     in the tables    run: sweep and tables   run: sweep and tables
+                                      + pins and leakage      + pins and leakage
+======  ===========  ===============  ======================  ======================
+tt      80           44               3704.9 + 84.0           4918.1 + 93.9
+ss      80           46               4551.8 + 114.0          5533.2 + 101.4
+======  ===========  ===============  ======================  ======================
 
-That is 63.2 core-minutes at tt and 77.8 at ss.
+On the quiet machine that is 63.2 core-minutes at tt and 77.8 at ss, and 535
+and 627 s of wall time.
 
 **Second computation.** ``benches/macro_sta.tcl`` times the timing bench's
 circuit (``benches/macro_sta.v``: the four driving ANDs, their clock driver,
@@ -238,8 +363,22 @@ alone with its own Liberty. ``make test`` runs its ``liberty`` check
 (``signoff run signoff/fisbox_sbox4.toml --only liberty``), which passes:
 OpenSTA and Yosys read both files, the pins, area and functions agree with
 the other views and every arc that the functions call for is present. Its
-``arcs`` check, which would simulate the tables again, is not run: see the
-row ``char:fisbox_sbox4:arcs`` of ``signoff/pending``.
+``arcs`` check, which simulates the tables again, takes about 51
+core-minutes and runs only by hand (``signoff run signoff/fisbox_sbox4.toml
+--only arcs``). On the Liberty of commit ba375cf it passed 328 items, every
+delay and slew at both corners among them, and failed one energy item, for a
+reason of the sign-off's input sequence (the rows ``char:fisbox_sbox4:arcs``
+and ``char:fisbox_sbox4:arcs_energy`` of ``signoff/pending``). An earlier run
+found each leakage state of the full input written up to four times, which
+the characteriser now writes once.
+
+The same configuration's ``logic`` check, run by hand at commit 9cc91d1,
+drives the macro with a sequence of its own from the composed functions, 469
+steps. It failed 5 steps of ``Y3_N``, because the sequence lets ``X3_N``
+fall while ``CLK`` is high, which no SABL input does: ``UT1`` then holds
+``T1_N`` high, as a dynamic gate does, while the combinational function drops
+it. ``signoff/fisbox.toml`` runs the macro's logic on the project's own 80
+vectors in every sign-off, and they pass.
 
 The macro's Verilog model now has a specify block from the typical Liberty,
 at 0.05 ns and 0.005 pF, beside its instances, whose models keep their own

@@ -13,6 +13,8 @@ make test
 
 `make` is the main job: it places the layouts from their scripts, generates the schematic, Verilog, GDS and LEF views of every cell, characterises every row cell at tt and ss into the Liberty views in `lib/`, writes the datasheet pages, checks the AND's characterised energy and leakage a second way, and runs the sizing, rail and clock-driver benches. `make test` builds the views and the Liberty into `build/`, runs the project's unit tests and then the sign-off: the liberty check of the macro's own Liberty (`signoff run signoff/fisbox_sbox4.toml --only liberty`) and then `signoff run signoff/fisbox.toml`, whose verdict is the last line. The macro's Liberty in `lib/macro/` comes from `make char-macro`, which neither command runs, since it takes over an hour of one core at each corner.
 
+`make unit` (part of `make test`) runs the test files `FISBOX_TEST_JOBS` at a time (default: the number of cores), the heaviest first by `tests/costs.txt`, and prints each file's output whole when it ends.
+
 ## Tools
 
 The project needs Magic, ngspice, KLayout, Netgen, Icarus Verilog, Tcl 8.6 with tcllib, OpenSTA (`sta`, which comes with OpenROAD), and `signoff`, the sign-off command of this machine. `.ci/run` installs the Debian packages that are missing; `signoff` and the kit must already be present.
@@ -28,7 +30,7 @@ Measured core time of the stages that `make test` runs. The characterisation fig
 | characterisation at tt, 25 ngspice jobs | 7.8 | `make views`, commit 93ea673 |
 | characterisation at ss, 25 ngspice jobs | 8.1 | `make views`, commit 93ea673 |
 | macro timing bench at tt and ss, one ngspice run each | 8.2 | `make timing`, commit c60b1d1 (227 and 267 s of ngspice) |
-| macro characterisation at tt, 80 sweep runs and 44 side states at 9 points | 63.2 | `make char-macro`, commit b575d2c (3704.9 + 84.0 s; not part of `make test`) |
-| macro characterisation at ss, 80 sweep runs and 46 side states at 9 points | 77.8 | `make char-macro`, commit b575d2c (4551.8 + 114.0 s; not part of `make test`) |
+| macro characterisation at tt, 80 sweep runs and 44 side states at 9 points | 63.2 | `make char-macro`, commit b575d2c, quiet machine (3704.9 + 84.0 s); not part of `make test`. The committed run (commit 0dc2a71, beside other jobs) took 4918.1 + 93.9 s |
+| macro characterisation at ss, 80 sweep runs and 46 side states at 9 points | 77.8 | `make char-macro`, commit b575d2c, quiet machine (4551.8 + 114.0 s); not part of `make test`. The committed run (commit 0dc2a71, beside other jobs) took 5533.2 + 101.4 s |
 
 `.ci/run` on a clean clone of commit 32f6296, pinned to two cores (`taskset -c 0,1`), took 2517 s (42 minutes): about 520 s to build the views and characterise (248 s of ngspice at tt and 277 s at ss), 1337 s for the 673 unit tests, and about 660 s for `signoff run`, which simulates the macro's timing bench and the gates' charge benches at both corners.
