@@ -302,36 +302,8 @@ proc charge::main {argv} {
         error "PDK_ROOT is not set"
     }
 
-    # take the corner, netlist and folder from the sign-off run where it gives them
-    if {[info exists ::env(SIGNOFF_HEADER)] && $corner eq ""} {
-        foreach name {CORNER VDD NETLIST DIR} {
-            if {![info exists ::env(SIGNOFF_$name)]} {
-                error "the sign-off run set SIGNOFF_HEADER but not SIGNOFF_$name"
-            }
-        }
-        set corner $::env(SIGNOFF_CORNER)
-        set header [fileutil::cat $::env(SIGNOFF_HEADER)]
-        set vdd $::env(SIGNOFF_VDD)
-        set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : "?"}]
-        set netlist $::env(SIGNOFF_NETLIST)
-        set dir $::env(SIGNOFF_DIR)
-    } else {
-        if {$corner eq ""} {
-            error "give -corner tt or ss when the bench runs outside the sign-off"
-        }
-        set header [gate_charge::header $corner]
-        set vdd [dict get $gate_charge::corners $corner vdd]
-        set temp [dict get $gate_charge::corners $corner temp]
-        if {$netlist eq ""} {
-            set netlist [file join $root build extracted $cell.spice]
-        }
-        if {$dir eq ""} {
-            set dir [file join $root build charge $corner]
-        }
-    }
-    if {![sizing_extracted::is_number $vdd] || $vdd <= 0} {
-        error "VDD must be a positive number of V, not '$vdd'"
-    }
+    set setup [timing::run_setup $corner $netlist $dir charge]
+    dict with setup {}
     set ports [timing::macro_ports $netlist]
     set helpers [timing::helpers]
 

@@ -285,26 +285,11 @@ proc timing::conditions {corner vdd temp netlist} {
     return [join $lines \n]
 }
 
-proc timing::main {argv} {
+# Corner, header, VDD, temperature, netlist and run folder: from the sign-off
+# run where it gives them, else from the corner and build/
+proc timing::run_setup {corner netlist dir bench} {
     variable root
     variable cell
-    set usage "usage: timing.tcl ?-corner tt|ss? ?-netlist FILE? ?-dir DIR?"
-    set corner ""
-    set netlist ""
-    set dir ""
-    while {[llength $argv]} {
-        set argv [lassign $argv word]
-        if {$word ni {-corner -netlist -dir} || ![llength $argv]} {
-            error $usage
-        }
-        set argv [lassign $argv value]
-        set [string range $word 1 end] $value
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-
-    # take the corner, netlist and folder from the sign-off run where it gives them
     if {[info exists ::env(SIGNOFF_HEADER)] && $corner eq ""} {
         foreach name {CORNER VDD NETLIST DIR} {
             if {![info exists ::env(SIGNOFF_$name)]} {
@@ -328,12 +313,36 @@ proc timing::main {argv} {
             set netlist [file join $root build extracted $cell.spice]
         }
         if {$dir eq ""} {
-            set dir [file join $root build timing $corner]
+            set dir [file join $root build $bench $corner]
         }
     }
     if {![sizing_extracted::is_number $vdd] || $vdd <= 0} {
         error "VDD must be a positive number of V, not '$vdd'"
     }
+    return [dict create corner $corner header $header vdd $vdd temp $temp netlist $netlist dir $dir]
+}
+
+proc timing::main {argv} {
+    variable root
+    variable cell
+    set usage "usage: timing.tcl ?-corner tt|ss? ?-netlist FILE? ?-dir DIR?"
+    set corner ""
+    set netlist ""
+    set dir ""
+    while {[llength $argv]} {
+        set argv [lassign $argv word]
+        if {$word ni {-corner -netlist -dir} || ![llength $argv]} {
+            error $usage
+        }
+        set argv [lassign $argv value]
+        set [string range $word 1 end] $value
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+
+    set setup [run_setup $corner $netlist $dir timing]
+    dict with setup {}
     set ports [macro_ports $netlist]
     set helpers [helpers]
 

@@ -10,6 +10,7 @@ namespace eval dpdn {
 }
 
 source [file join $dpdn::root gen views.tcl]
+source [file join $dpdn::root benches rails.tcl]
 
 proc dpdn::progress {text} {
     puts "dpdn: $text"
@@ -20,29 +21,6 @@ proc dpdn::counted {count noun} {
         return "$count $noun"
     }
     return "$count ${noun}s"
-}
-
-# Join continuation lines and drop comments, keeping each card's first line number
-proc dpdn::cards {text} {
-    set cards {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        regsub {\s[$;].*$} $line {} line
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $cards]} {
-                error "line $number: continuation with nothing to continue"
-            }
-            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend cards [list $number $line]
-    }
-    return $cards
 }
 
 # Read a flat netlist: its cell, its transistors and the spelling of its nets
@@ -60,7 +38,7 @@ proc dpdn::read_netlist {path} {
     set ended 0
     set devices {}
     set spelling {}
-    foreach card [cards $text] {
+    foreach card [rails::cards $text] {
         lassign $card number line
         set fields [regexp -all -inline {\S+} $line]
         set name [lindex $fields 0]

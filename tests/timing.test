@@ -202,6 +202,28 @@ test timing-3.7 {an ngspice error line fails the run} -body {
     outcome {timing::read_log $text}
 } -result {error {ngspice failed: Error: unknown subckt: xsbox fisbox_nokit}}
 
+test timing-3.8 {the sign-off's run gives the corner, header, netlist and folder} -body {
+    set header [file join $scratch header.spice]
+    file mkdir $scratch
+    fileutil::writeFile $header "* header\n"
+    array set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_CORNER ss SIGNOFF_VDD 1.08 SIGNOFF_TEMP 125 \
+        SIGNOFF_NETLIST /nowhere/fisbox_sbox4.spice SIGNOFF_DIR /nowhere/run]
+    set setup [timing::run_setup "" "" "" timing]
+    unset ::env(SIGNOFF_DIR)
+    set missing [outcome {timing::run_setup "" "" "" timing}]
+    foreach name [array names ::env SIGNOFF_*] {
+        unset ::env($name)
+    }
+    array set ::env [array get saved]
+    list [dict get $setup corner] [dict get $setup vdd] [dict get $setup temp] [dict get $setup dir] $missing
+} -result {ss 1.08 125 /nowhere/run {error {the sign-off run set SIGNOFF_HEADER but not SIGNOFF_DIR}}}
+
+test timing-3.9 {outside the sign-off the corner's figures and build/ are used} -body {
+    set setup [timing::run_setup tt "" "" charge]
+    list [dict get $setup vdd] [file tail [file dirname [dict get $setup dir]]] [file tail [dict get $setup netlist]]
+} -result {1.2 charge fisbox_sbox4.spice}
+
 puts "worst input"
 
 set good [planted good.log]
