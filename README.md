@@ -33,4 +33,4 @@ Measured core time of the stages that `make test` runs. The characterisation fig
 | macro characterisation at tt, 80 sweep runs and 44 side states at 9 points | 63.2 | `make char-macro`, commit b575d2c, quiet machine (3704.9 + 84.0 s); not part of `make test`. The committed run (commit 0dc2a71, beside other jobs) took 4918.1 + 93.9 s |
 | macro characterisation at ss, 80 sweep runs and 46 side states at 9 points | 77.8 | `make char-macro`, commit b575d2c, quiet machine (4551.8 + 114.0 s); not part of `make test`. The committed run (commit 0dc2a71, beside other jobs) took 5533.2 + 101.4 s |
 
-`.ci/run` on a clean clone of commit 32f6296, pinned to two cores (`taskset -c 0,1`), took 2517 s (42 minutes): about 520 s to build the views and characterise (248 s of ngspice at tt and 277 s at ss), 1337 s for the 673 unit tests, and about 660 s for `signoff run`, which simulates the macro's timing bench and the gates' charge benches at both corners.
+`.ci/run` on a clean clone of commit 82f5969, pinned to two cores (`taskset -c 0,1`), took 3827 s (64 minutes): 571 s to build the views and characterise (252 s of ngspice at tt and 317 s at ss), 1335 s for the unit tests (843 passed, 6 known misses, two test files at a time, `tests/pinaccess.test` alone 1135 s of it), and 1921 s for the sign-off, in which the planted faults took 1078 s and the spec rows 832 s, partly at the same time. That is over the 60 minutes that a CI run may take. On the CI machine the run of commit 63921a9 took 997 s, against 2574 s here on two cores.
