@@ -294,9 +294,11 @@ The floating node costs the macro 0.78 % of spread against the clean 0.36 %,
 under the 1.0 % of the row, as the design review expected, so the dpdn check
 is what catches it. The two layout faults cannot be caught while the clean
 macro already fails its rail rows, and they stay open in
-``signoff/pending`` until the rails balance. These results come from
-``signoff run signoff/fisbox.toml --only faults`` on a copy of commit
-ba375cf, at tt and ss.
+``signoff/pending`` until the rails balance. The gate faults' results
+come from ``signoff run signoff/fisbox.toml --only faults`` on a copy of
+commit ba375cf, at tt and ss, and the layout faults' from the sign-off of
+``.ci/run`` on a clean clone of commit 82f5969, which gave the same figures
+for the gate faults.
 
 Liberty
 -------
