@@ -521,7 +521,8 @@ the Metal2 inside the gates is unchanged.
 Review of the drawn macro
 -------------------------
 
-Rows 24 and 25 are cases that the benches showed while the macro was drawn.
+Rows 24 and 25 are cases that the benches showed while the macro was drawn,
+and row 31 came from reading the guide against the runs.
 Rows 26 to 30 come from a reviewer who had no part in the macro, was given the
 requirements and the macro's page, layout script and timing bench, and worked
 cases on the extracted macro at ss, at start-up and in a routed block. The
@@ -595,6 +596,13 @@ their figures as the reviewer's.
      - The LEF's supply pins are the two lines at the left edge, and the page
        says so.
      - ``tests/lefblock.test`` and the LEF view.
+   * - 31
+     - The guide claimed a 5.8 ns clock at any load, 25 ps at the macro's
+       ports, a wrong input condition for the datasheet charges, and safe
+       routing over the macro.
+     - low
+     - Each sentence narrowed to its run.
+     - The pages.
 
 Checked by the reviewer and not a fault: the charge spread of the macro over
 the 16 inputs at ss with ideal input sources (0.40 % with the ports together,

@@ -180,10 +180,10 @@ With the kept sizing the AND stays within 1.0 % when A leads B by up to
 drawn, the AND allows no lag at all, because 25 ps already gives 1.41 %.
 You must therefore let the rails on pin A of an AND arrive no later than
 25 ps after those on its pin B. Where a signal is always late, connect it to
-pin B. Where the order changes with the data, as at the macro's ports, the
-pairs must arrive within 25 ps of each other. With A 100 ps late, the kept
-AND spreads 1.51 % of its own charge, so the gate alone does not tolerate
-the 100 ps by which the macro's charge bench moves each port pair.
+pin B. Where the order changes with the data, a lone AND's pairs must arrive
+within 25 ps of each other, because with A 100 ps late the kept AND spreads
+1.51 % of its own charge. Inside the Sbox-4 macro the ports may differ by up
+to 100 ps, which its charge bench covers (see :doc:`macro`).
 
 Drawing the kept sizing
 -----------------------

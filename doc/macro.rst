@@ -102,7 +102,10 @@ side the CLK bar lies between the A and B_N pins and coupled to one rail of
 each pair. ``layout/fisbox_sbox4.tcl`` extends the shorter rail of every pair
 along its own track until both rails have the same length of wire.
 
-Metal3 and above hold nothing, so a block can route over the macro.
+Metal3 and above hold nothing, and the LEF leaves them open. The VSS Metal3
+shield that would keep a block wire from loading one rail of a pair is not
+built yet, so a block that routes over the macro unbalances its rails. You
+must put a Metal3 routing blockage over it.
 
 ``signoff run`` passes drc, lvs (148 devices, 19 ports), pex, lef and original
 for the macro, and logic at tt and ss. ``signoff/pending`` lists what is open,
@@ -161,8 +164,12 @@ rail passes 0.046 V. The inputs differ by 50 ps at most. This is over the
 1.6 ns of the evaluation row, and over the 1.95 ns of the eight gates on the
 sizing bench (see :doc:`sizing`), whose rails carried 7 fF of wire: here
 ``Y2`` and ``Y3`` carry 25 and 22 fF, because they run from one slice to the
-next over the full width of the gates and out to their pins. The macro meets
-a 5.8 ns clock with 2.9 ns high (2.278 x 1.25 = 2.85 ns).
+next over the full width of the gates and out to their pins. With the bench's
+loads the macro meets a 5.8 ns clock with 2.9 ns high (2.278 x 1.25 =
+2.85 ns). At ss with the largest load of its Liberty (0.06 pF on each Y rail)
+2.9 ns high is not enough, because the ss Liberty (``make char-macro``, inputs
+of commit 0dc2a71) gives 2.79 ns from CLK to ``Y0`` there at the fastest clock
+slew. The macro's Liberty gives the time for other loads.
 
 The inputs in these runs arrive together. How closely the ports must be
 aligned is given under Charge balance below.
