@@ -862,9 +862,10 @@ proc datasheets::page {cell sources} {
             more than [format %g $run_tolerance_pct] % from the Liberty's cycle energy at the same\
             point, because the two would not come from one run. The charges are those of the second\
             cycle of the CLK arc's run, whose inputs rise 0.1 ns after CLK rises and fall 0.1 ns after\
-            it falls, after a first cycle that held them high through the precharge. Only VDD is counted, so this is not the figure\
-            of the gate charge row of the specification, which also counts what the inputs and the\
-            clock deliver and runs every ordered pair of input states (see :doc:`../charge`)."] ""
+            it falls, after a first cycle that held them high through the precharge. Only VDD is\
+            counted, so this is not the figure of the gate charge row of the specification, which\
+            also counts what the inputs and the clock deliver and runs every ordered pair of input\
+            states (see :doc:`../charge`)."] ""
         set rows [list]
         set tt_charges [dict get $figures tt charges]
         set ss_charges [dict get $figures ss charges]
